@@ -1,0 +1,32 @@
+* Whole-circuit harness: supply, references, clock, enable and the bit's load
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include ../design/mica_delta.spice
+
+.param period=3.90625u
+
+vsup vdd 0 {vdd}
+
+* REFERENCES THROUGH 100 OHM
+vvcm vcm_src 0 0.6
+vrefp refp_src 0 0.85
+vrefn refn_src 0 0.35
+rvcm vcm_src vcm 100
+rrefp refp_src refp 100
+rrefn refn_src refn 100
+
+* INPUT THROUGH 1 KOHM A SIDE
+rinp inp_src inp 1k
+rinn inn_src inn 1k
+
+* CLOCK AND CONTROLS THROUGH KIT CELLS
+* clk rises at the start of each period, so phi1 is the first half.
+vclk clk_src 0 pulse({vdd} 0 0 2n 2n {period/2-2n} {period})
+xclk clk clk_src vdd 0 sg13g2_inv_1
+xenable enable enable_src vdd 0 sg13g2_buf_1
+xreset rst_n rst_n_src vdd 0 sg13g2_buf_1
+
+xdut vdd 0 inp inn vcm refp refn clk enable rst_n bit ready mica_delta
+
+* BIT LOAD
+xbit bit_out bit vdd 0 sg13g2_buf_1
+cbit bit_out 0 20f

@@ -1,0 +1,10 @@
+* Sequencer RTL through d_cosim (Icarus), bridged to the supply levels
+* adc_bridge has one threshold: an unknown clock level would count as two rising edges in the RTL.
+.subckt sequencer clk enable rst_n bias_en rst_int clk_en ready vdd vss
+ain [clk enable rst_n] [dclk denable drst_n] seq_in
+aseq [dclk denable drst_n] [dbias_en drst_int dclk_en dready] seq_rtl
+aout [dbias_en drst_int dclk_en dready] [bias_en rst_int clk_en ready] seq_out
+.model seq_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p)
+.model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer_cosim.vvp"]
+.model seq_out dac_bridge(out_low=0 out_high={vdd} t_rise=0.5n t_fall=0.5n)
+.ends sequencer
