@@ -52,6 +52,7 @@ let lead1 = 1
 let lead2 = 1
 let edge = 0
 let glitch = 0
+let settle = 0
 
 * two cycles, one for each value of the bit, and both phase ends in each
 foreach k 2 3
@@ -92,6 +93,7 @@ foreach k 2 3
 
     let lastoff = 0
     let firston = 1
+    let laston = 0
     let lastearly = 0
     let firstlate = 1
     foreach s $offfall
@@ -123,6 +125,9 @@ foreach k 2 3
       if tx < firston
         let firston = tx
       end
+      if tx > laston
+        let laston = tx
+      end
     end
     foreach s $onfall
       let tx = -1
@@ -132,6 +137,9 @@ foreach k 2 3
       end
       if tx < firston
         let firston = tx
+      end
+      if tx > laston
+        let laston = tx
       end
     end
 
@@ -160,6 +168,16 @@ foreach k 2 3
     end
     if lastearly < 0 or firstlate < 0
       let failed = failed + 1
+    end
+
+* CLOCK EDGE TO LAST OUTPUT
+    let tclk = -1
+    meas tran tclk when v(clk)=$&half cross=1 td=$&tfrom
+    if tclk < 0
+      let failed = failed + 1
+    end
+    if laston - tclk > settle
+      let settle = laston - tclk
     end
 
     if $phase = 1
@@ -238,6 +256,7 @@ if failed > 0
   echo "lead1_ns = nan"
   echo "lead2_ns = nan"
   echo "edge_ns = nan"
+  echo "settle_ns = nan"
   echo "glitch_mv = nan"
 else
   let gap12ns = gap12*1e9
@@ -245,12 +264,14 @@ else
   let lead1ns = lead1*1e9
   let lead2ns = lead2*1e9
   let edgens = edge*1e9
+  let settlens = settle*1e9
   let glitchmv = glitch*1e3
   echo "gap12_ns = $&gap12ns"
   echo "gap21_ns = $&gap21ns"
   echo "lead1_ns = $&lead1ns"
   echo "lead2_ns = $&lead2ns"
   echo "edge_ns = $&edgens"
+  echo "settle_ns = $&settlens"
   echo "glitch_mv = $&glitchmv"
 end
 let idd = -iactive*1e6

@@ -10,14 +10,12 @@ vinn inn_src 0 {0.6-vin/2}
 ven enable_src 0 pwl(0 0 {t_enable} 0 {t_enable+2n} {vdd})
 vrst rst_n_src 0 {vdd}
 
-.option method=gear
+.option method=gear reltol=1e-3
 
-* Summing nodes and outputs float in power-down, so the operating point starts them at vcm.
-.ic v(xdut.s1p)=0.6 v(xdut.s1n)=0.6 v(xdut.s2p)=0.6 v(xdut.s2n)=0.6
-.ic v(xdut.o1p)=0.6 v(xdut.o1n)=0.6 v(xdut.o2p)=0.6 v(xdut.o2n)=0.6
+.include rest_state.spice
 .control
 save v(bit_out) v(ready) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.s1p) v(xdut.s1n) v(xdut.xota1.tail)
-tran 10n 1170u 0 20n
+tran 10n 1170u 0 100n
 wrdata bit.txt v(bit_out) v(ready)
 
 * well junction and swings, from enable to the end

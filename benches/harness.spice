@@ -5,6 +5,8 @@
 .param period=3.90625u
 
 vsup vdd 0 {vdd}
+* The bench's own cells have their own supply, so only the macro's current is read.
+vbench vdd_bench 0 {vdd}
 
 * REFERENCES THROUGH 100 OHM
 vvcm vcm_src 0 0.6
@@ -21,12 +23,12 @@ rinn inn_src inn 1k
 * CLOCK AND CONTROLS THROUGH KIT CELLS
 * clk rises at the start of each period, so phi1 is the first half.
 vclk clk_src 0 pulse({vdd} 0 0 2n 2n {period/2-2n} {period})
-xclk clk clk_src vdd 0 sg13g2_inv_1
-xenable enable enable_src vdd 0 sg13g2_buf_1
-xreset rst_n rst_n_src vdd 0 sg13g2_buf_1
+xclk clk clk_src vdd_bench 0 sg13g2_inv_1
+xenable enable enable_src vdd_bench 0 sg13g2_buf_1
+xreset rst_n rst_n_src vdd_bench 0 sg13g2_buf_1
 
 xdut vdd 0 inp inn vcm refp refn clk enable rst_n bit ready mica_delta
 
 * BIT LOAD
-xbit bit_out bit vdd 0 sg13g2_buf_1
+xbit bit_out bit vdd_bench 0 sg13g2_buf_1
 cbit bit_out 0 20f

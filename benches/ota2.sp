@@ -44,10 +44,10 @@ xci2n sn outp cap_cmim w=18.20u l=18.20u
 
 * DC PATH OF THE SUMMING NODES
 * The summing nodes float in the circuit. Bench-only inductors close the differential DC loop
-* and hold the well common mode at vcm, as reset and Cs1 do in the modulator. Tying the wells
-* to the output common mode instead would add a DC path around the common-mode loop through
-* the tail that the modulator does not have. At 1e15 H the inductors resonate with the
-* capacitors near 2 mHz, so from 1 Hz up they change the loop gain by less than 1e-5.
+* and hold the well common mode at vcm, as reset and the sampling capacitors do in the modulator.
+* Tying the wells to the output common mode instead would add a DC path around the common-mode
+* loop that the modulator does not have. At 1e15 H the inductors resonate with the capacitors
+* near 2 mHz, so from 1 Hz up they change the loop gain by less than 1e-5.
 efbp fbp vcm outn outp 0.5
 efbn fbn vcm outp outn 0.5
 lfp sp fbp 1e15

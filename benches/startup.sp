@@ -56,19 +56,22 @@ btk tk 0 v=temper+273.15
 set num_threads=1
 option method=gear reltol=1e-4
 tran 0.5u 1.2m
+
+* Copy b is read 95 to 195 us after enable. A bias that needs longer to start has failed its
+* wake-up, and at ss_cold one without its start-up branch stays near zero for over 400 us.
 meas tran ramp_vi1 avg i(vi1a) from=1.1m to=1.2m
-meas tran step_vi1 avg i(vi1b) from=800u to=900u
+meas tran step_vi1 avg i(vi1b) from=100u to=200u
 meas tran wake_vi1 find i(vi1b) at=25u
 meas tran ramp_vi2 avg i(vi2a) from=1.1m to=1.2m
-meas tran step_vi2 avg i(vi2b) from=800u to=900u
+meas tran step_vi2 avg i(vi2b) from=100u to=200u
 meas tran wake_vi2 find i(vi2b) at=25u
 meas tran ramp_vc1 avg i(vc1a) from=1.1m to=1.2m
-meas tran step_vc1 avg i(vc1b) from=800u to=900u
+meas tran step_vc1 avg i(vc1b) from=100u to=200u
 meas tran wake_vc1 find i(vc1b) at=25u
 meas tran ramp_vc2 avg i(vc2a) from=1.1m to=1.2m
-meas tran step_vc2 avg i(vc2b) from=800u to=900u
+meas tran step_vc2 avg i(vc2b) from=100u to=200u
 meas tran wake_vc2 find i(vc2b) at=25u
-meas tran ienable avg i(vddb) from=800u to=900u
+meas tran ienable avg i(vddb) from=100u to=200u
 meas tran ileak avg i(vddb) from=1.1m to=1.2m
 meas tran irs avg i(vrsi) from=1.1m to=1.2m
 meas tran tkel avg v(tk) from=1.1m to=1.2m

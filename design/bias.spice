@@ -6,12 +6,17 @@ xmi1 enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u 
 xmi2 enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * BETA MULTIPLIER
-xmn1 nb nb ns vss sg13_lv_nmos w=4u l=16u ng=2 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmn2 pbx nb nr vss sg13_lv_nmos w=16u l=16u ng=8 ad=5.44p as=5.44p pd=32.68u ps=32.68u
-xr nr ns vss rppd w=0.5u l=82u b=3
-xmp1 nb pb vdd vdd sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmp2 pb pb vdd vdd sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* The NMOS mirrors are 8 um long, which halves the drain-voltage error of iota against 4 um.
+xmn1 nb nb ns vss sg13_lv_nmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; gm/ID 15.5 at 0.42 uA
+xmn2 pbx nb nr vss sg13_lv_nmos w=8u l=8u ng=4 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; K = 4, gm/ID 23
+xr nr ns vss rppd w=0.5u l=82u b=3 ; 168 kOhm sets 0.42 uA at tt
+xmp1 nb pb vdd vdd sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; gm/ID 12.4
+xmp2 pb pb vdd vdd sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; as xmp1
 
+* LEAKAGE SWITCHES
+* Both switches open in power-down. The long NMOS devices have a threshold near 0.12 V at ff, 85 C
+* and leak several nA each with the gate at 0 V, so their sources and the pull-down path of pb are
+* cut. The diode and every output share ns, so the mirror ratios see the same 2 mV drop.
 xmsn ns en vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmsw pb en pbx vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
@@ -25,17 +30,18 @@ xms7 st enb sm3 vdd sg13_lv_pmos w=0.15u l=10u ng=1 ad=0.05p as=0.05p pd=0.98u p
 xms5 st enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * OUTPUT MIRRORS
-xmo1 iota1 nb ns vss sg13_lv_nmos w=4u l=16u ng=2 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmo2 iota2 nb ns vss sg13_lv_nmos w=4u l=16u ng=2 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmo3 icm1 pb vdd vdd sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmo4 icm2 pb vdd vdd sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmo1 iota1 nb ns vss sg13_lv_nmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; 1:1 with xmn1
+xmo2 iota2 nb ns vss sg13_lv_nmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; 1:1 with xmn1
+xmo3 icm1 pb vdd vdd sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; 1:1 with xmp2
+xmo4 icm2 pb vdd vdd sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; 1:1 with xmp2
 
 * INPUT-PAIR REPLICA
 * The replica drain is cut from vgb in power-down, because vgb at vdd would forward-bias that drain
-* into the replica well at vcm.
-xmr rd vgb vcm vcm sg13_lv_pmos w=6u l=5u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+* into the replica well at vcm. The sink sits on the replica side of the switch, so the switch
+* carries no current when enabled and loads nothing on vgb when disabled.
+xmr rd vgb vcm vcm sg13_lv_pmos w=6u l=5u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u ; 2.4 times the pair's current density, 0.03 to 0.05 V reverse rest bias
 xmrs rd en vgb vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmo5 rd nb ns vss sg13_lv_nmos w=4u l=16u ng=2 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmo5 rd nb ns vss sg13_lv_nmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; 1:1 with xmn1
 
 * POWER-DOWN
 xmd1 pb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u

@@ -60,7 +60,7 @@ def analyse(samples, rate, band, signal_hz=None):
     return {"sndr_db": 10 * math.log10(signal / noise),
             "sfdr_dbc": 10 * math.log10(signal / spur),
             "signal_hz": centre * resolution,
-            "signal_dbfs": 10 * math.log10(signal / _full_scale_power(count))}
+            "signal_dbfs": 10 * math.log10(signal / full_scale_power(count))}
 
 
 def _largest_spur(power, in_band, last):
@@ -71,7 +71,7 @@ def _largest_spur(power, in_band, last):
     return power[low:high][in_band[low:high]].sum()
 
 
-def _full_scale_power(count):
+def full_scale_power(count):
     """Lobe power of a coherent full-scale sine (amplitude 1) in a record of count samples."""
     cycles = 7
     power = power_spectrum(np.sin(2 * np.pi * cycles * np.arange(count) / count))

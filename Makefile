@@ -1,0 +1,73 @@
+# mica-delta build, tests and sign-off
+
+PYTHON ?= python3
+KIT := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+CONFIG := signoff/mica_delta.toml
+BUILD := build/rtl
+
+.PHONY: all setup rtl test test-python test-rtl typical signoff sizing clean
+
+all: setup rtl design/cmim_arrays.spice
+
+# SET-UP
+build/setup.stamp: requirements.txt
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
+	@for tool in ngspice iverilog vvp yosys signoff; do \
+	    command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
+	mkdir -p build
+	touch $@
+
+setup: build/setup.stamp
+
+# SEQUENCER
+# The kit's clock gate is copied out of its Verilog at build time, because Icarus
+# cannot compile the whole file (edge-sensitive ifnone paths).
+$(BUILD)/kit_cells.v: $(KIT)/verilog/sg13g2_stdcell.v
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
+	mkdir -p $(BUILD)
+	{ echo '`timescale 1ns/10ps'; sed -n '/^module sg13g2_lgcp_1 /,/^endmodule/p' $<; } > $@
+	grep -q 'module sg13g2_lgcp_1' $@
+
+$(BUILD)/sequencer_cosim.vvp: rtl/sequencer.sv $(BUILD)/kit_cells.v
+	iverilog -g2012 -o $@ $^ $(KIT)/verilog/sg13g2_udp.v
+
+$(BUILD)/sequencer.json: rtl/sequencer.sv flow/synth.tcl
+	mkdir -p $(BUILD)
+	SEQUENCER_OUT=$(BUILD) TMPDIR=/tmp yosys -q -l $(BUILD)/synth.log -c flow/synth.tcl
+
+$(BUILD)/sequencer_cells.spice: $(BUILD)/sequencer.json flow/spice_netlist.py
+	$(PYTHON) flow/spice_netlist.py $< $(KIT)/spice/sg13g2_stdcell.spice $@
+
+rtl: $(BUILD)/sequencer_cosim.vvp $(BUILD)/sequencer_cells.spice
+
+design/cmim_arrays.spice: design/cmim_arrays.py
+	$(PYTHON) $< $@
+
+# TESTS
+$(BUILD)/sequencer_tb.vvp: rtl/sequencer.sv tests/rtl/sequencer_tb.sv $(BUILD)/kit_cells.v
+	iverilog -g2012 -o $@ $^ $(KIT)/verilog/sg13g2_udp.v
+
+test-rtl: $(BUILD)/sequencer_tb.vvp
+	vvp -n $< | tee $(BUILD)/sequencer_tb.log
+	grep -q '^sequencer: [0-9]* passed, 0 failed$$' $(BUILD)/sequencer_tb.log
+
+test-python: setup
+	$(PYTHON) -m pytest -q tests sizing
+
+test: all test-rtl test-python
+
+# RUNS
+typical: all
+	signoff sim $(CONFIG) tone --corner tt
+	$(PYTHON) model/plot_spectrum.py build/signoff/mica_delta.sim.tone/spec/tone/tt/bits.txt doc/tone_spectrum_tt.png
+
+signoff: all
+	signoff run $(CONFIG)
+
+sizing:
+	$(PYTHON) sizing/gmid.py
+	$(PYTHON) sizing/delay.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,113 @@
+wake: bias currents and output common modes 20 us after enable, from a long sleep
+.include harness.spice
+.include sequencer_cells.spice
+
+.param t_enable=5u
+
+vinp inp_src 0 0.6
+vinn inn_src 0 0.6
+ven enable_src 0 pwl(0 0 {t_enable} 0 {t_enable+2n} {vdd})
+vrst rst_n_src 0 {vdd}
+
+* After a long sleep the floating outputs have leaked to vdd while the wells stayed
+* near vcm, which is the worst start for the well junction.
+.ic v(xdut.s1p)=0.6 v(xdut.s1n)=0.6 v(xdut.s2p)=0.6 v(xdut.s2n)=0.6
+.ic v(xdut.o1p)={vdd} v(xdut.o1n)={vdd} v(xdut.o2p)={vdd} v(xdut.o2n)={vdd}
+
+* BIAS RESISTOR COPY
+* Design value of every bias current at a corner: 450 nA x (T/300.15 K) x (R27/R), with R this
+* copy of the bias resistor at 70 mV and R27 = 167.8 kOhm its typical value, as in the startup bench.
+vrs rs_top 0 0.07
+xrs rs_top rs_bot 0 rppd w=0.5u l=82u b=3
+vrsi rs_bot 0 0
+btk tk 0 v=temper+273.15
+
+* Gear integration, because trapezoidal steps stalled at a clock edge with the kit-cell sequencer.
+.option method=gear
+
+.control
+save i(vrsi) v(tk)
+save v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.s1p) v(xdut.s1n) v(xdut.xota1.tail)
+save @n.xdut.xbias.xmo1.nsg13_lv_nmos[ids] @n.xdut.xbias.xmo2.nsg13_lv_nmos[ids]
+save @n.xdut.xbias.xmo3.nsg13_lv_pmos[ids] @n.xdut.xbias.xmo4.nsg13_lv_pmos[ids]
+tran 10n 165u 0 100n
+
+let iota1 = abs(@n.xdut.xbias.xmo1.nsg13_lv_nmos[ids])
+let iota2 = abs(@n.xdut.xbias.xmo2.nsg13_lv_nmos[ids])
+let icm1 = abs(@n.xdut.xbias.xmo3.nsg13_lv_pmos[ids])
+let icm2 = abs(@n.xdut.xbias.xmo4.nsg13_lv_pmos[ids])
+let cm1 = (v(xdut.o1p)+v(xdut.o1n))/2
+let cm2 = (v(xdut.o2p)+v(xdut.o2n))/2
+let well_p = v(xdut.xota1.tail)-v(xdut.s1p)
+let well_n = v(xdut.xota1.tail)-v(xdut.s1n)
+
+* one clock from 20 us after enable, and one clock after ready as the final value
+meas tran iota1_wake avg iota1 from=25u to=28.90625u
+meas tran iota2_wake avg iota2 from=25u to=28.90625u
+meas tran icm1_wake avg icm1 from=25u to=28.90625u
+meas tran icm2_wake avg icm2 from=25u to=28.90625u
+meas tran cm1_wake avg cm1 from=25u to=28.90625u
+meas tran cm2_wake avg cm2 from=25u to=28.90625u
+meas tran iota1_final avg iota1 from=160u to=163.90625u
+meas tran iota2_final avg iota2 from=160u to=163.90625u
+meas tran icm1_final avg icm1 from=160u to=163.90625u
+meas tran icm2_final avg icm2 from=160u to=163.90625u
+meas tran cm1_final avg cm1 from=160u to=163.90625u
+meas tran cm2_final avg cm2 from=160u to=163.90625u
+meas tran well_p_max max well_p from=5u to=165u
+meas tran well_n_max max well_n from=5u to=165u
+let well_forward = well_p_max
+if well_n_max > well_p_max
+  let well_forward = well_n_max
+end
+echo "well_forward_v = $&well_forward"
+
+* FIGURES
+* A final current outside 25% of its design value, or a final common mode more than 50 mV from
+* vcm, means a dead or misbiased circuit, so the figure is printed as nan.
+meas tran irs avg i(vrsi) from=160u to=163.90625u
+meas tran tkel avg v(tk) from=160u to=163.90625u
+let design = 4.5e-7*(tkel/300.15)*(167.8k*irs/0.07)
+let bias_dead = (abs(iota1_final/design-1) gt 0.25) + (abs(iota2_final/design-1) gt 0.25)
+let bias_dead = bias_dead + (abs(icm1_final/design-1) gt 0.25) + (abs(icm2_final/design-1) gt 0.25)
+let cm_dead = (abs(cm1_final-0.6) gt 0.05) + (abs(cm2_final-0.6) gt 0.05)
+let settle_pct = 0
+let cm_mv = 0
+let share = abs(iota1_wake/iota1_final-1)*100
+if share > settle_pct
+  let settle_pct = share
+end
+let share = abs(iota2_wake/iota2_final-1)*100
+if share > settle_pct
+  let settle_pct = share
+end
+let share = abs(icm1_wake/icm1_final-1)*100
+if share > settle_pct
+  let settle_pct = share
+end
+let share = abs(icm2_wake/icm2_final-1)*100
+if share > settle_pct
+  let settle_pct = share
+end
+let drift = abs(cm1_wake-cm1_final)*1000
+if drift > cm_mv
+  let cm_mv = drift
+end
+let drift = abs(cm2_wake-cm2_final)*1000
+if drift > cm_mv
+  let cm_mv = drift
+end
+let design_na = design*1e9
+echo "design_na = $&design_na"
+if bias_dead > 0
+  echo "bias_settle_pct = nan"
+else
+  echo "bias_settle_pct = $&settle_pct"
+end
+if cm_dead > 0
+  echo "cm_settle_mv = nan"
+else
+  echo "cm_settle_mv = $&cm_mv"
+end
+.endc
+.end

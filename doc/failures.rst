@@ -1,0 +1,71 @@
+Design failures
+===============
+
+Each note gives what failed, its cause and the fix. All were met in schematic simulation.
+
+Loop and whole circuit
+----------------------
+
+- **Sequencer counted two edges a clock in d_cosim.** ``adc_bridge`` with separate low and
+  high thresholds passes an unknown level while the clock crosses between them, and the RTL
+  counts 0 to x and x to 1 as two rising edges, so the integrators were released after six
+  clocks instead of eight. Fix: one threshold at vdd/2 in ``benches/sequencer_cosim.spice``.
+- **Kit flip-flops captured the wrong value.** With ngspice's default ``trtol`` (7) the step
+  across a clock edge is so long that the master and slave latches of ``sg13g2_dfrbpq_1``
+  resolve together and the flop follows its clock. Fix: ``trtol=1`` for every run
+  (``[spice]`` options); a toggling flop then holds on the falling edge even with a 20 ns
+  step limit.
+- **"Timestep too small" in the kit-cell sequencer.** With ``trtol=1`` alone the run still
+  stopped at a clock edge once the counter ran. Fix: ``reltol=1e-4`` in the benches that
+  simulate the synthesised sequencer (wake, powerdown, power).
+- **Whole-circuit operating point failed.** In power-down the summing nodes and the OTA
+  outputs have no DC path (switches open, OTAs off), and gmin and source stepping both
+  failed. Fix: ``benches/rest_state.spice`` starts those nodes at vcm through ``.ic``; the
+  wake bench starts them in the drifted state instead.
+- **Control-mode ``meas`` refused ``par()`` expressions.** The well-voltage and swing
+  measures failed as missing vectors. Fix: form the expression with ``let`` first.
+- **Whole-circuit transient far over its CPU budget.** The first integration ran at
+  11.8 CPU-s a clock against a budget of 0.3. The profile showed 298 PSP transistors at about
+  5 us an evaluation, 3.8 Newton iterations a step and about 500 steps a clock, two thirds of
+  them in the 200 ns after each clock edge. ``reltol=1e-3`` and a 100 ns step limit halved it
+  with the integrator states unchanged to four digits; the rest is in the clock generator
+  (see below) and is still open.
+
+OTA and bias
+------------
+
+- **Power-down leakage of 4.3 uA at ff_hot.** vgb pulled to vdd forward-biased the replica's
+  drain into its well at vcm. Fix: an NMOS switch cuts the replica drain in power-down.
+- **CMFB saturated (100 to 235 mV common-mode error).** The split of the first-stage load did
+  not match the tail mirror ratio. Fix: five fixed load units and one CMFB unit against a
+  four-unit CMFB tail.
+- **Common-mode loop gain read as 1e-3.** The sense resistors sit inside the OTA, so an
+  injection at the pins never broke that loop. Fix: the loop is broken at the OTA's own vcm
+  input and the return ratio is taken at the sense node.
+- **Loop-gain bench resonated.** The bench-only inductor that gives the summing nodes a DC
+  path resonated with Ci1 near 80 Hz. Fix: a larger element and crossings taken at the last
+  unity crossing.
+
+Comparator and clock generator
+------------------------------
+
+- **Clock-generator leakage of 124 nA at ff_hot.** Long NMOS devices in the delay chain
+  tunnel through the gate (about 3.8 nA/um2 when on) and leak more off than minimum ones.
+  Fix: every NMOS at minimum length, PMOS at 0.25 um or longer.
+- **Comparator hysteresis of a few mV.** The NAND latch loaded the two latch outputs with a
+  gate capacitance that depends on the stored state. Fix: two-inverter buffers before the
+  NAND latch.
+- **Comparator offset sigma 9.2 mV.** Fix: a 2/1 um pair and a 1/0.25 um latch (6.4 mV), at
+  the cost of more kickback (12.7 mV a side at tt).
+
+Switches
+--------
+
+- **Top-plate switch at w = 2 um missed the switch row at ss_cold (135 uV).** The share of
+  its charge injection left on the plate depends on the bottom switch's Ron near mid-rail.
+  Fix: input switch at 4 um, top-plate switch at 1 um.
+- **Transmission-gate Ron wrong at w = 8 um.** The kit model loses drive in a PMOS finger of
+  24 um. Fix: single-finger switches stop at w = 4 um.
+- **False 0.2% gain error in the switch bench.** The bench read the plate after both switches
+  had opened, so the bottom switch's injection split over the plate parasitics. Fix: read
+  between the top-plate and bottom-plate edges.
