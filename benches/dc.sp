@@ -10,7 +10,9 @@ vinn inn_src 0 {0.6-vin/2}
 ven enable_src 0 pwl(0 0 {t_enable} 0 {t_enable+2n} {vdd})
 vrst rst_n_src 0 {vdd}
 
-.option method=gear reltol=1e-3
+* Gear at the configuration's reltol=1e-4. At reltol=1e-3 or looser the run stops now and then
+* with 'timestep too small' as a phase's switches open (doc/failures.rst).
+.option method=gear
 
 .include rest_state.spice
 .control
@@ -35,5 +37,6 @@ end
 echo "well_forward_v = $&well_forward"
 echo "swing1_v = $&swing1"
 echo "swing2_v = $&swing2"
+rusage all
 .endc
 .end

@@ -12,7 +12,9 @@ vinn inn_src 0 sin(0.6 {-amplitude} {frequency})
 ven enable_src 0 pwl(0 0 {t_enable} 0 {t_enable+2n} {vdd})
 vrst rst_n_src 0 {vdd}
 
-.option method=gear reltol=1e-3
+* Gear at the configuration's reltol=1e-4. At reltol=1e-3 or looser the run stops now and then
+* with 'timestep too small' as a phase's switches open (doc/failures.rst).
+.option method=gear
 
 .include rest_state.spice
 
@@ -29,5 +31,6 @@ meas tran swing1 max diff1 from=$&t_ready to=8.16m
 meas tran swing2 max diff2 from=$&t_ready to=8.16m
 echo "swing1_v = $&swing1"
 echo "swing2_v = $&swing2"
+rusage all
 .endc
 .end

@@ -30,9 +30,40 @@ Loop and whole circuit
   them in the 200 ns after each clock edge. ``reltol=1e-3`` and a 100 ns step limit halved it
   with the integrator states unchanged to four digits; the rest is in the clock generator
   (see below) and is still open.
+- **"Timestep too small" as a phase's switches open.** At ``reltol`` of 1e-3 or looser, about
+  half of the 150 us runs at ss_cold (and some 1170 us runs at tt and ff_hot) stopped with the
+  step cut to 1.25e-19 s, always as phi1 or the early phi2 fell, that is, as switches opened.
+  ngspice named a different culprit each time (a well diode of OTA1, vcm, the input, the reset
+  line). It is not the XSPICE sequencer (fixed sources in its place failed as often) nor the
+  well diodes (capacitors in their place failed as often), and restarting from the state a few
+  ns before a failure ran through, so the cause is not isolated. ``chgtol=1e-12`` ran four times
+  faster but broke the loop (density 12% off, integrator swings over 1 V); ``rshunt``,
+  ``itl4``, ``trtol`` and looser ``abstol``/``vntol`` did not cure it. Fix: dc and tone run at
+  the configuration's ``reltol=1e-4`` with gear, where none of the failing cases failed, at
+  about 2.5 times the CPU time (see R8 in the design review).
+- **d_cosim cannot run twice in one ngspice session.** A second ``tran`` in the same deck
+  found the Icarus run already finished and the sequencer ports at zero. Fix: one transient a
+  deck; the CPU profile compares two decks of different length.
 
 OTA and bias
 ------------
+
+- **Wells forward-biased when waking from a long sleep.** With the clock stopped in phi2 the
+  summing nodes had no path to vcm, and the floating outputs leak towards vdd. On enable the
+  outputs return to vcm and Ci1 pulls both wells down by the same step, forward-biasing the
+  pair's source-to-well junction; the integrator reset shorted the nodes in pairs and kept
+  that common-mode error. Fix: while bias_en and the integrator reset are both high, each
+  summing node is tied to vcm through a transmission gate (``tie`` in
+  ``design/mica_delta.spice``); the wake bench starts from the drifted state and prints
+  ``well_forward_v`` from enable (project row wake_well_junction).
+- **Pair forward-biased for tens of us after enable.** The tail current turns on within
+  0.5 us, but the replica alone took tens of us to pull the pair gates (about 20 pF) down
+  from their power-down level, so the tail forward-biased the source-to-well junction
+  (0.48 to 0.59 V in the wake bench). Fix: a half-width replica compared with a quarter of its
+  final current pulls vgb down until it is within about 30 mV of its final value.
+- **Source forward of the well in power-down at ss_cold.** vgb parked at vdd left the pair's
+  gate current (0.3 nA an OTA at tt) no path but the floating tail, which held the source
+  0.38 V forward of the well. Fix: vgb is parked at vcm, next to the wells.
 
 - **Power-down leakage of 4.3 uA at ff_hot.** vgb pulled to vdd forward-biased the replica's
   drain into its well at vcm. Fix: an NMOS switch cuts the replica drain in power-down.

@@ -1,0 +1,83 @@
+Design review
+=============
+
+The plan was reviewed against the specification before circuit work, by working concrete
+cases through it (headroom, range, stability and start-up at the worst corner, the logic's
+sequences, the CPU time of the longest run). Findings R1 to R8 changed the plan; case W1
+came from a second reading of the plan and was checked in simulation. The table gives each
+finding, the test or run of the project that covers it and its result. Results name their
+run; all come from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by, and result
+   * - R1
+     - With every coefficient at 0.5 an ideal loop swings OTA1 to 0.68 V differential at
+       -6 dBFS and clips.
+     - breaks a row
+     - b1 = a1 = 0.25 (Ci1 4 pF), c1 = 0.5, a2 = 0.25 with a separate Cr2.
+     - ``tests/test_spectrum.py`` (ideal loop: OTA1 0.34 V, OTA2 0.26 V, 84.7 dB);
+       dc and tone print ``swing1_v`` and ``swing2_v``. RESULT_R1
+   * - R2
+     - The phi2 reference step kicks the wells while the shared source stays, so a forward
+       rest bias adds to the kick past 0.3 V.
+     - breaks a row
+     - Rest bias 0 to 0.1 V reverse from a replica referred to vcm; large pair and wells.
+     - ``dc.well_forward_v`` at every corner (row well_junction); ota1 prints
+       ``rest_reverse_v``. RESULT_R2
+   * - R3
+     - Bulk drive divides gm by about eight, so the pair's flicker noise referred to the
+       wells is about 64 times its gate-referred value.
+     - breaks two rows
+     - Pair of at least 500 um2 a device (750 um2 built); noise budget 1.2e-9 V2.
+     - ota1 runs ``.noise`` and prints ``noise_inband_v2`` (an estimate). RESULT_R3
+   * - R4
+     - A CMFB acting on the second stage alone leaves the first stage's output to the
+       balance of tail and load currents.
+     - risks rows
+     - The CM error amplifier sets part of each first-stage load.
+     - ota1 and ota2 print ``stage1_v``, ``stage1_margin_mv`` and ``stage2_margin_mv`` at
+       every corner. RESULT_R4
+   * - R5
+     - Power-down current paths: start-up branch, clocked flops, vgb at vss, and a bench that
+       starts in power-down.
+     - breaks a row, or passes it falsely
+     - Start-up cut by en, vgb to vdd, counter behind the kit clock gate; the bench enters
+       power-down from conversion with the clock running.
+     - powerdown prints ``idd_na``, ``analog_na`` and ``logic_na`` at ff_hot. RESULT_R5
+   * - R6
+     - A short enable drop could be missed, and enable high through power-up left the
+       counter uncleared.
+     - risks, no row
+     - enable low or rst_n low clears the sequencer at once; only the rising edge is
+       synchronised.
+     - ``tests/rtl/sequencer_tb.sv`` in Icarus: low pulses of 0.2 to 2.5 periods at eight
+       clock phases, enable high from power-up under rst_n, a rst_n pulse, unknown outputs
+       under reset (400 checks, 0 failed).
+   * - R7
+     - A dead bias reads 0% settling error.
+     - risks a false pass
+     - Final value outside its window (bias 25% of design, common mode 50 mV of vcm)
+       prints nan.
+     - startup and wake print nan outside the windows; the design value follows the
+       constant-gm law at each corner. RESULT_R7
+   * - R8
+     - CI CPU: 34 or more 288-clock transistor runs at about 1.2 CPU-s a clock.
+     - breaks the CI limit
+     - Runs counted; whole-circuit transient held at 0.3 CPU-s a clock.
+     - Measured on a 16-clock run at tt; per-bench times from the signoff log are in the
+       README. RESULT_R8
+   * - W1
+     - After a long sleep the outputs drift to vdd while the wells stay near vcm; on
+       enable Ci1 pulls the wells down and the pair's source is forward-biased.
+     - breaks a row
+     - While bias_en and rst_int are both high, each summing node is tied to vcm through a
+       transmission gate.
+     - wake starts from that drifted state and prints ``well_forward_v`` from enable
+       (project row wake_well_junction). RESULT_W1
