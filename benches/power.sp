@@ -10,17 +10,19 @@ vinn inn_src 0 0.6
 ven enable_src 0 pwl(0 0 {t_enable} 0 {t_enable+2n} {vdd})
 vrst rst_n_src 0 {vdd}
 
-* Gear integration, because trapezoidal steps stalled at a clock edge with the kit-cell sequencer.
-.option method=gear
+* Gear integration, because trapezoidal steps stalled at a clock edge with the kit-cell sequencer,
+* and reltol=1e-5: at the configuration's 1e-4 these runs stopped with 'timestep too small' at a
+* clock edge after 30 to 40 clocks (doc/failures.rst).
+.option method=gear reltol=1e-5
 
 .control
-save v(ready) v(vdd) i(vsup) i(xdut.xseq.vlogic)
+save v(ready) v(vdd) i(vsup) i(v.xdut.xseq.vlogic)
 tran 10n 270u 0 100n
 
 * 32 whole clocks from the first clock after ready
 let power = -i(vsup)*v(vdd)
 let idd = -i(vsup)
-let plogic = -i(xdut.xseq.vlogic)*v(vdd)
+let plogic = -i(v.xdut.xseq.vlogic)*v(vdd)
 meas tran t_ready when v(ready)=0.6 rise=1
 let start = (floor(t_ready/3.90625u)+1)*3.90625u
 let stop = start + 32*3.90625u

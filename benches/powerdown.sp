@@ -11,16 +11,18 @@ vinn inn_src 0 0.6
 ven enable_src 0 pwl(0 0 {t_enable} 0 {t_enable+2n} {vdd} {t_off} {vdd} {t_off+2n} 0)
 vrst rst_n_src 0 {vdd}
 
-* Gear integration, because trapezoidal steps stalled at a clock edge with the kit-cell sequencer.
-.option method=gear
+* Gear integration, because trapezoidal steps stalled at a clock edge with the kit-cell sequencer,
+* and reltol=1e-5: at the configuration's 1e-4 these runs stopped with 'timestep too small' at a
+* clock edge after 30 to 40 clocks (doc/failures.rst).
+.option method=gear reltol=1e-5
 
 .control
-save v(ready) i(vsup) i(xdut.xseq.vlogic)
+save v(ready) i(vsup) i(v.xdut.xseq.vlogic)
 tran 10n 210u 0 100n
 
 * ten clocks from 20 us after enable falls
 let idd = -i(vsup)
-let ilogic = -i(xdut.xseq.vlogic)
+let ilogic = -i(v.xdut.xseq.vlogic)
 meas tran t_ready when v(ready)=0.6 rise=1
 meas tran idd_avg avg idd from=170u to=209.0625u
 meas tran logic_avg avg ilogic from=170u to=209.0625u

@@ -22,8 +22,14 @@ xrs rs_top rs_bot 0 rppd w=0.5u l=82u b=3
 vrsi rs_bot 0 0
 btk tk 0 v=temper+273.15
 
-* Gear integration, because trapezoidal steps stalled at a clock edge with the kit-cell sequencer.
-.option method=gear
+* Gear integration, because trapezoidal steps stalled at a clock edge with the kit-cell sequencer,
+* and reltol=1e-5: at the configuration's 1e-4 these runs stopped with 'timestep too small' at a
+* clock edge after 30 to 40 clocks (doc/failures.rst).
+.option method=gear reltol=1e-5
+* In this drifted state the operating point failed at ss_cold (gmin and source stepping both). A
+* 1e11 Ohm shunt on every node, 10 pA at 1 V against bias currents of 300 nA and more, lets it
+* solve; on the 5 pF summing nodes it moves the common mode by under 1 mV in the run.
+.option rshunt=1e11
 
 .control
 save i(vrsi) v(tk)
@@ -62,6 +68,10 @@ if well_n_max > well_p_max
 end
 echo "well_forward_v = $&well_forward"
 
+* A run that stopped early gives no final values, so every figure is nan.
+let tlast = time[length(time)-1]
+let short_run = tlast < 163.9u
+
 * FIGURES
 * A final current outside 25% of its design value, or a final common mode more than 50 mV from
 * vcm, means a dead or misbiased circuit, so the figure is printed as nan.
@@ -99,6 +109,10 @@ if drift > cm_mv
 end
 let design_na = design*1e9
 echo "design_na = $&design_na"
+if short_run > 0
+  let bias_dead = 1
+  let cm_dead = 1
+end
 if bias_dead > 0
   echo "bias_settle_pct = nan"
 else

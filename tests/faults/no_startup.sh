@@ -14,29 +14,31 @@ cd "$copy"
 patch -p1 --quiet < tests/faults/no_startup.patch
 make --quiet all >/dev/null
 
-# figure NAME printed by BENCH, or "missing"
-figure() {
-    local bench=$1 name=$2 value
+# signoff's own line for ROW after running BENCH at the corner
+row_line() {
+    local bench=$1 row=$2
     signoff sim signoff/mica_delta.toml "$bench" --corner "$corner" --out "build/$bench" \
         > "build/$bench.log" 2>&1 || true
-    value=$(grep -rhoE "^$name = [^ ]+" "build/$bench/spec" 2>/dev/null | head -1 | cut -d' ' -f3)
-    echo "${value:-missing}"
+    grep -m1 "^row $row," "build/$bench.log" || echo "row $row, no line from signoff"
 }
 
-startup=$(figure startup bias_error_pct)
-wake=$(figure wake bias_settle_pct)
-echo "with the start-up removed, at $corner: bias_error_pct = $startup, bias_settle_pct = $wake"
+startup=$(row_line startup bias_startup)
+wake=$(row_line wake wake_bias)
+echo "with the start-up removed, at $corner:"
+echo "  $startup"
+echo "  $wake"
 
-# caught when the figure is nan or over its 2% limit; a missing figure is a failed check
+# A row is caught when signoff does not find it met: its figure misses, or is nan (signoff says
+# "has no value"). A run that ngspice stopped is no catch, since the fault must move the figure.
 caught() {
     case "$1" in
-        missing) echo "no figure: see $copy/build" >&2; return 2 ;;
-        nan|NaN) return 0 ;;
-        *) python3 -c "import sys; sys.exit(0 if abs(float('$1')) > 2 else 1)" ;;
+        *"met on"*|*"ngspice:"*|*"no line from signoff"*) return 1 ;;
+        *) return 0 ;;
     esac
 }
 status=0
 caught "$startup" || { echo "bias_startup did not catch the missing start-up" >&2; status=1; }
 caught "$wake" || { echo "wake_bias did not catch the missing start-up" >&2; status=1; }
 [ $status -eq 0 ] && echo "both rows caught the missing start-up" && rm -rf "$copy"
+[ $status -ne 0 ] && echo "runs kept in $copy/build" >&2
 exit $status
