@@ -22,7 +22,7 @@ tran 10n 270u 0 100n
 * 32 whole clocks from the first clock after ready
 let power = -i(vsup)*v(vdd)
 let idd = -i(vsup)
-let plogic = -i(v.xdut.xseq.vlogic)*v(vdd)
+let plogic = i(v.xdut.xseq.vlogic)*v(vdd)
 meas tran t_ready when v(ready)=0.6 rise=1
 let start = (floor(t_ready/3.90625u)+1)*3.90625u
 let stop = start + 32*3.90625u

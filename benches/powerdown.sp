@@ -22,7 +22,7 @@ tran 10n 210u 0 100n
 
 * ten clocks from 20 us after enable falls
 let idd = -i(vsup)
-let ilogic = -i(v.xdut.xseq.vlogic)
+let ilogic = i(v.xdut.xseq.vlogic)
 meas tran t_ready when v(ready)=0.6 rise=1
 meas tran idd_avg avg idd from=170u to=209.0625u
 meas tran logic_avg avg ilogic from=170u to=209.0625u

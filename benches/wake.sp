@@ -70,7 +70,7 @@ echo "well_forward_v = $&well_forward"
 
 * A run that stopped early gives no final values, so every figure is nan.
 let tlast = time[length(time)-1]
-let short_run = tlast < 163.9u
+let short_run = tlast lt 163.9u
 
 * FIGURES
 * A final current outside 25% of its design value, or a final common mode more than 50 mV from
