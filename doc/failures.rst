@@ -40,13 +40,33 @@ Loop and whole circuit
   faster but broke the loop (density 12% off, integrator swings over 1 V); ``rshunt``,
   ``itl4``, ``trtol`` and looser ``abstol``/``vntol`` did not cure it. Fix: dc and tone run at
   the configuration's ``reltol=1e-4`` with gear, where none of the failing cases failed, at
-  about 2.5 times the CPU time (see R8 in the design review).
-- **d_cosim cannot run twice in one ngspice session.** A second ``tran`` in the same deck
+  about 2.5 times the CPU time (see R8 in the design review). Still open: at 1e-4 one of 25 dc
+  runs stopped at 50.8 us and the 2,089-clock tone stopped at 4.09 ms, and the benches with the
+  kit-cell sequencer (wake, power, powerdown) stopped at a clock edge after 30 to 40 clocks at
+  every corner, so those run at ``reltol=1e-5``. KLU in place of Sparse and backward Euler
+  (``maxord=1``) were tried on single cases and did not settle it.
+- **Wake bench's operating point failed at ss_cold.** With the outputs started at vdd and the
+  wells at vcm, gmin and source stepping both failed. Fix: ``rshunt=1e11`` in that bench only
+  (10 pA at 1 V on each node, against bias currents of 300 nA and more).
+- **Wake figures printed after a stopped run.** The figures were built from measures of a run
+  that had stopped, and a first test of the run's length used ``<``, which ngspice's control
+  language reads as a redirection. Fix: the run's last time is compared with ``lt`` and a short
+  run prints nan.
+- **Logic current read with the wrong sign.** The power benches took the sequencer's current
+  as minus the current of its metering source, which already flows into the logic, so the
+  logic current read -276 nA in power-down. Fix: the sign; the power-down figure itself, from
+  the supply source, was right.
+- **Power-down current 358 nA at ff_hot (limit 300 nA), still open.** With enable low and the
+  clock running, the kit-cell sequencer draws 276 nA at 1.32 V and 85 C, against 83 nA for the
+  analog blocks. Cause: leakage of the synthesised kit cells and the two synchroniser flops
+  still clocked. Not fixed yet; the row stands in signoff/pending.
+- **d_cosim cannot run twice in one ngspice run.** A second ``tran`` in the same deck
   found the Icarus run already finished and the sequencer ports at zero. Fix: one transient a
   deck; the CPU profile compares two decks of different length.
 
 OTA and bias
 ------------
+
 
 - **Wells forward-biased when waking from a long sleep.** With the clock stopped in phi2 the
   summing nodes had no path to vcm, and the floating outputs leak towards vdd. On enable the
