@@ -10,10 +10,6 @@ vinn inn_src 0 {0.6-vin/2}
 ven enable_src 0 pwl(0 0 {t_enable} 0 {t_enable+2n} {vdd})
 vrst rst_n_src 0 {vdd}
 
-* Gear at the configuration's reltol=1e-4. At reltol=1e-3 or looser the run stops now and then
-* with 'timestep too small' as a phase's switches open (doc/failures.rst).
-.option method=gear
-
 .include rest_state.spice
 .control
 save v(bit_out) v(ready) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.s1p) v(xdut.s1n) v(xdut.xota1.tail)

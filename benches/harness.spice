@@ -32,3 +32,7 @@ xdut vdd 0 inp inn vcm refp refn clk enable rst_n bit ready mica_delta
 * BIT LOAD
 xbit bit_out bit vdd_bench 0 sg13g2_buf_1
 cbit bit_out 0 20f
+
+* INTEGRATION
+* Gear, because trapezoidal steps stalled at clock edges with the kit-cell sequencer.
+.option method=gear

@@ -11,10 +11,6 @@ vinn inn_src 0 0.6
 ven enable_src 0 pwl(0 0 {t_enable} 0 {t_enable+2n} {vdd} {t_off} {vdd} {t_off+2n} 0)
 vrst rst_n_src 0 {vdd}
 
-* Gear integration, because trapezoidal steps stalled at a clock edge with the kit-cell sequencer,
-* and reltol=1e-5: at the configuration's 1e-4 these runs stopped with 'timestep too small' at a
-* clock edge after 30 to 40 clocks (doc/failures.rst).
-.option method=gear reltol=1e-5
 
 .control
 save v(ready) i(vsup) i(v.xdut.xseq.vlogic)

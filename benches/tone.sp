@@ -12,10 +12,6 @@ vinn inn_src 0 sin(0.6 {-amplitude} {frequency})
 ven enable_src 0 pwl(0 0 {t_enable} 0 {t_enable+2n} {vdd})
 vrst rst_n_src 0 {vdd}
 
-* Gear at the configuration's reltol=1e-4. At reltol=1e-3 or looser the run stops now and then
-* with 'timestep too small' as a phase's switches open (doc/failures.rst).
-.option method=gear
-
 .include rest_state.spice
 
 .control

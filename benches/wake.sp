@@ -22,10 +22,6 @@ xrs rs_top rs_bot 0 rppd w=0.5u l=82u b=3
 vrsi rs_bot 0 0
 btk tk 0 v=temper+273.15
 
-* Gear integration, because trapezoidal steps stalled at a clock edge with the kit-cell sequencer,
-* and reltol=1e-5: at the configuration's 1e-4 these runs stopped with 'timestep too small' at a
-* clock edge after 30 to 40 clocks (doc/failures.rst).
-.option method=gear reltol=1e-5
 * In this drifted state the operating point failed at ss_cold (gmin and source stepping both). A
 * 1e11 Ohm shunt on every node, 10 pA at 1 V against bias currents of 300 nA and more, lets it
 * solve; on the 5 pF summing nodes it moves the common mode by under 1 mV in the run.

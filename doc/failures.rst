@@ -12,39 +12,45 @@ Loop and whole circuit
   clocks instead of eight. Fix: one threshold at vdd/2 in ``benches/sequencer_cosim.spice``.
 - **Kit flip-flops captured the wrong value.** With ngspice's default ``trtol`` (7) the step
   across a clock edge is so long that the master and slave latches of ``sg13g2_dfrbpq_1``
-  resolve together and the flop follows its clock. Fix: ``trtol=1`` for every run
-  (``[spice]`` options); a toggling flop then holds on the falling edge even with a 20 ns
-  step limit.
-- **"Timestep too small" in the kit-cell sequencer.** With ``trtol=1`` alone the run still
-  stopped at a clock edge once the counter ran. Fix: ``reltol=1e-4`` in the benches that
-  simulate the synthesised sequencer (wake, powerdown, power).
+  resolve together and the flop follows its clock. Fix: ``trtol=1`` in the configuration's
+  ``[spice]`` options, which the benches with the kit-cell sequencer (wake, power, powerdown)
+  keep. At ``trtol=20`` the power bench stopped at a clock edge after six clocks.
 - **Whole-circuit operating point failed.** In power-down the summing nodes and the OTA
   outputs have no DC path (switches open, OTAs off), and gmin and source stepping both
   failed. Fix: ``benches/rest_state.spice`` starts those nodes at vcm through ``.ic``; the
   wake bench starts them in the drifted state instead.
 - **Control-mode ``meas`` refused ``par()`` expressions.** The well-voltage and swing
   measures failed as missing vectors. Fix: form the expression with ``let`` first.
+- **"Timestep too small" at clock edges.** Whole-circuit runs stopped at random with the step
+  cut to 1.25e-19 s as a clock edge ran through the clock generator, at every ``reltol`` up to
+  1e-4 (less often at tighter values, at a high CPU cost). ngspice named a different culprit
+  each time (a well diode of OTA1, vcm, the references, a clock-generator node). A stress
+  deck with a smooth clock and no breakpoints, which stopped in most runs, still stopped with
+  the OTAs, the comparator, the bias, the well diodes and the XSPICE sequencer replaced and
+  the references pinned. Cause: nodes with no capacitance, such as the internal nodes that
+  the kit's PSP and resistor models add, which a shrinking step cannot regularise. Fix:
+  ``cshunt=1e-15`` in the configuration's ``[spice]`` options, 1 fF from every node to
+  ground, below the wire load estimated on every net. With it the stress deck ran through in
+  30 of 30 runs at reltol 1e-3 and 1e-4 (6 of 12 stopped without it, 1 of 6 with 0.1 fF), and
+  the integrator updates of a 100-clock run agreed to 1e-7 V with those of a reltol=1e-5 run
+  without it.
 - **Whole-circuit transient far over its CPU budget.** The first integration ran at
-  11.8 CPU-s a clock against a budget of 0.3. The profile showed 298 PSP transistors at about
-  5 us an evaluation, 3.8 Newton iterations a step and about 500 steps a clock, two thirds of
-  them in the 200 ns after each clock edge. ``reltol=1e-3`` and a 100 ns step limit halved it
-  with the integrator states unchanged to four digits; the rest is in the clock generator
-  (see below) and is still open.
-- **"Timestep too small" as a phase's switches open.** At ``reltol`` of 1e-3 or looser, about
-  half of the 150 us runs at ss_cold (and some 1170 us runs at tt and ff_hot) stopped with the
-  step cut to 1.25e-19 s, always as phi1 or the early phi2 fell, that is, as switches opened.
-  ngspice named a different culprit each time (a well diode of OTA1, vcm, the input, the reset
-  line). It is not the XSPICE sequencer (fixed sources in its place failed as often) nor the
-  well diodes (capacitors in their place failed as often), and restarting from the state a few
-  ns before a failure ran through, so the cause is not isolated. ``chgtol=1e-12`` ran four times
-  faster but broke the loop (density 12% off, integrator swings over 1 V); ``rshunt``,
-  ``itl4``, ``trtol`` and looser ``abstol``/``vntol`` did not cure it. Fix: dc and tone run at
-  the configuration's ``reltol=1e-4`` with gear, where none of the failing cases failed, at
-  about 2.5 times the CPU time (see R8 in the design review). Still open: at 1e-4 one of 25 dc
-  runs stopped at 50.8 us and the 2,089-clock tone stopped at 4.09 ms, and the benches with the
-  kit-cell sequencer (wake, power, powerdown) stopped at a clock edge after 30 to 40 clocks at
-  every corner, so those run at ``reltol=1e-5``. KLU in place of Sparse and backward Euler
-  (``maxord=1``) were tried on single cases and did not settle it.
+  11.8 CPU-s a clock against a budget of 0.3. A profile showed 276 PSP transistors at about
+  4 us an evaluation, about 4 Newton iterations a step and 750 steps a clock, 85 % of them in
+  the 100 ns after each clock edge, where the clock generator's gates switch one after the
+  other; the clock generator alone takes about 200 steps a clock. Two settings made it
+  worse than it needed to be. ngspice lowers ``trtol`` to 1 in any circuit with XSPICE
+  devices unless ``xtrtol`` is set, so the co-simulated sequencer silently tightened the
+  truncation limit sevenfold. And ``reltol`` sets both the Newton tolerance and the
+  truncation limit: from ``reltol=5e-4`` up the integrators leak charge (0.5 % to 5 % a
+  clock, with the ones density off by up to 3 %), so the step must be widened through
+  ``trtol`` and ``chgtol`` instead. Fix: the dc and tone decks keep ``reltol=1e-4`` and run at
+  ``trtol=7`` (with ``xtrtol``) and ``chgtol=1e-13`` (``benches/sequencer_cosim.spice``),
+  about 2.3 CPU-s a clock at tt, with integrator updates equal to those of a reltol=1e-5
+  run. Looser values failed: ``chgtol=1e-12`` broke the loop (density 0.685 for 0.75, the
+  first integrator leaking 4 % a clock), and ``trtol=20`` with ``chgtol=1e-13`` stopped 4 of
+  27 dc runs with 'timestep too small' (the other 23 were ended unfinished). The rest, against the budget of 0.3 CPU-s a clock,
+  is still open (signoff/pending).
 - **Wake bench's operating point failed at ss_cold.** With the outputs started at vdd and the
   wells at vcm, gmin and source stepping both failed. Fix: ``rshunt=1e11`` in that bench only
   (10 pA at 1 V on each node, against bias currents of 300 nA and more).
@@ -56,10 +62,13 @@ Loop and whole circuit
   as minus the current of its metering source, which already flows into the logic, so the
   logic current read -276 nA in power-down. Fix: the sign; the power-down figure itself, from
   the supply source, was right.
-- **Power-down current 358 nA at ff_hot (limit 300 nA), still open.** With enable low and the
-  clock running, the kit-cell sequencer draws 276 nA at 1.32 V and 85 C, against 83 nA for the
-  analog blocks. Cause: leakage of the synthesised kit cells and the two synchroniser flops
-  still clocked. Not fixed yet; the row stands in signoff/pending.
+- **Power-down current 358 nA at ff_hot (limit 300 nA).** With enable low and the clock
+  running, the kit-cell sequencer drew 276 nA at 1.32 V and 85 C, against 83 nA for the
+  analog blocks. Cause: leakage of the synthesised kit cells, most of it in the six counter
+  flip-flops. Fix: the counter is its own module, on a supply that a PMOS header switches off
+  with bias_en (``design/mica_delta.spice``). The synchroniser clears it and holds it cleared
+  for two clocks while its supply comes up, and its outputs are gated with the synchroniser's
+  output, because they float while its supply is off.
 - **d_cosim cannot run twice in one ngspice run.** A second ``tran`` in the same deck
   found the Icarus run already finished and the sequencer ports at zero. Fix: one transient a
   deck; the CPU profile compares two decks of different length.
