@@ -62,13 +62,12 @@ Loop and whole circuit
   as minus the current of its metering source, which already flows into the logic, so the
   logic current read -276 nA in power-down. Fix: the sign; the power-down figure itself, from
   the supply source, was right.
-- **Power-down current 358 nA at ff_hot (limit 300 nA).** With enable low and the clock
-  running, the kit-cell sequencer drew 276 nA at 1.32 V and 85 C, against 83 nA for the
+- **Power-down current 358 nA at ff_hot (limit 300 nA), still open.** With enable low and the
+  clock running, the kit-cell sequencer draws 276 nA at 1.32 V and 85 C, against 83 nA for the
   analog blocks. Cause: leakage of the synthesised kit cells, most of it in the six counter
-  flip-flops. Fix: the counter is its own module, on a supply that a PMOS header switches off
-  with bias_en (``design/mica_delta.spice``). The synchroniser clears it and holds it cleared
-  for two clocks while its supply comes up, and its outputs are gated with the synchroniser's
-  output, because they float while its supply is off.
+  flip-flops. Not fixed yet: a counter on its own supply, switched off with bias_en by a PMOS
+  header and held cleared by the synchroniser while its supply comes up, was drafted but not
+  yet verified, so it is not in the design; the row stands in signoff/pending.
 - **d_cosim cannot run twice in one ngspice run.** A second ``tran`` in the same deck
   found the Icarus run already finished and the sequencer ports at zero. Fix: one transient a
   deck; the CPU profile compares two decks of different length.
