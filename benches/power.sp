@@ -28,8 +28,16 @@ meas tran logic_avg avg plogic from=$&start to=$&stop
 let active_uw = power_avg*1e6
 let logic_uw = logic_avg*1e6
 let supply_ua = idd_avg*1e6
-echo "active_uw = $&active_uw"
-echo "logic_uw = $&logic_uw"
-echo "supply_ua = $&supply_ua"
+* A run that stopped before the window ends gives no figure.
+let tlast = time[length(time)-1]
+if tlast lt stop
+  echo "active_uw = nan"
+  echo "logic_uw = nan"
+  echo "supply_ua = nan"
+else
+  echo "active_uw = $&active_uw"
+  echo "logic_uw = $&logic_uw"
+  echo "supply_ua = $&supply_ua"
+end
 .endc
 .end

@@ -25,9 +25,17 @@ meas tran logic_avg avg ilogic from=170u to=209.0625u
 let idd_na = idd_avg*1e9
 let logic_na = logic_avg*1e9
 let analog_na = idd_na - logic_na
-echo "idd_na = $&idd_na"
-echo "logic_na = $&logic_na"
-echo "analog_na = $&analog_na"
+* A run that stopped before the window ends gives no figure.
+let tlast = time[length(time)-1]
+if tlast lt 209.0625u
+  echo "idd_na = nan"
+  echo "logic_na = nan"
+  echo "analog_na = nan"
+else
+  echo "idd_na = $&idd_na"
+  echo "logic_na = $&logic_na"
+  echo "analog_na = $&analog_na"
+end
 echo "ready_us = $&t_ready"
 .endc
 .end

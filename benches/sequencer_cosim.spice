@@ -10,10 +10,10 @@ aout [dbias_en drst_int dclk_en dready] [bias_en rst_int clk_en ready] seq_out
 .ends sequencer
 
 * STEP CONTROL OF THE LONG RUNS
-* The step is set by trtol and chgtol at the configuration's reltol, at values whose runs got
-* through every case that had stopped and whose integrator updates matched a reltol=1e-5 run
-* (doc/failures.rst). The kit-cell flip-flops of the other benches need trtol=1. ngspice lowers
-* trtol to 1 in a circuit with XSPICE devices unless xtrtol is set.
+* The step is set by trtol and chgtol at the configuration's reltol: looser values stopped runs
+* with 'timestep too small' or let the integrators leak (doc/failures.rst). The kit-cell
+* flip-flops of the other benches need trtol=1. ngspice lowers trtol to 1 in a circuit with
+* XSPICE devices unless xtrtol is set.
 .option trtol=7 chgtol=1e-13
 .control
 set xtrtol=7

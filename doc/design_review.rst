@@ -23,34 +23,34 @@ run; all come from the schematic.
      - breaks a row
      - b1 = a1 = 0.25 (Ci1 4 pF), c1 = 0.5, a2 = 0.25 with a separate Cr2.
      - ``tests/test_spectrum.py`` (ideal loop: OTA1 0.34 V, OTA2 0.26 V, 84.7 dB);
-       dc and tone print ``swing1_v`` and ``swing2_v``. dc (signoff run): at most 0.37 V (OTA1) and 0.22 V (OTA2) at vin = ±0.25 V, every corner; the tone run stopped before ready plus 2,048 clocks and printed no swing.
+       dc and tone print ``swing1_v`` and ``swing2_v``. dc (CI run of 24 December): at most 0.37 V (OTA1) and 0.22 V (OTA2) at vin = ±0.25 V, every corner, and 0.39 V and 0.26 V in the mismatch samples; the tone run stopped with 'timestep too small' at 925 clocks and printed no swing.
    * - R2
      - The phi2 reference step kicks the wells while the shared source stays, so a forward
        rest bias adds to the kick past 0.3 V.
      - breaks a row
      - Rest bias 0 to 0.1 V reverse from a replica referred to vcm; large pair and wells.
      - ``dc.well_forward_v`` at every corner (row well_junction); ota1 prints
-       ``rest_reverse_v``. dc (signoff run): 0.011 to 0.061 V, every corner and input, against 0.3 V; rest reverse bias 0.03 V (ss_cold) to 0.05 V (ff_hot).
+       ``rest_reverse_v``. dc (CI run): 0.011 to 0.058 V at every corner and input, and at most 0.061 V in the mismatch samples, against 0.3 V; rest reverse bias 0.031 V (ss_cold) to 0.053 V (ff_hot).
    * - R3
      - Bulk drive divides gm by about eight, so the pair's flicker noise referred to the
        wells is about 64 times its gate-referred value.
      - breaks two rows
      - Pair of at least 500 um2 a device (750 um2 built); noise budget 1.2e-9 V2.
-     - ota1 runs ``.noise`` and prints ``noise_inband_v2`` (an estimate). 7.2e-10 to 7.5e-10 V2 over the three corners (estimate), against 1.2e-9 V2.
+     - ota1 runs ``.noise`` and prints ``noise_inband_v2`` (an estimate). CI run: 7.2e-10 to 7.5e-10 V2 over the three corners (estimate), against 1.2e-9 V2.
    * - R4
      - A CMFB acting on the second stage alone leaves the first stage's output to the
        balance of tail and load currents.
      - risks rows
      - The CM error amplifier sets part of each first-stage load.
      - ota1 and ota2 print ``stage1_v``, ``stage1_margin_mv`` and ``stage2_margin_mv`` at
-       every corner. Stage-1 output 0.33 V (ff_hot) to 0.41 V (ss_cold); margins at least 61 mV (stage 1) and 15 mV (stage 2), at ss_cold.
+       every corner. CI run: stage-1 output 0.33 V (ff_hot) to 0.41 V (ss_cold); margins at least 61 mV (stage 1) and 15 mV (stage 2), at ss_cold.
    * - R5
      - Power-down current paths: start-up branch, clocked flops, vgb at vss, and a bench that
        starts in power-down.
      - breaks a row, or passes it falsely
      - Start-up cut by en, vgb to vdd, counter behind the kit clock gate; the bench enters
        power-down from conversion with the clock running.
-     - powerdown prints ``idd_na``, ``analog_na`` and ``logic_na`` at ff_hot. sim powerdown at ff_hot: 358 nA, of which 276 nA is the kit-cell sequencer and 83 nA analog; the row misses (300 nA) and stands in signoff/pending.
+     - powerdown prints ``idd_na``, ``analog_na`` and ``logic_na`` at ff_hot (nan for a run that stopped). sim powerdown at ff_hot, reltol 1e-5: 358 nA, of which 276 nA is the kit-cell sequencer and 83 nA analog; the row misses (300 nA). The CI run of 24 December stopped with 'timestep too small' at 113 us. Both stand in signoff/pending.
    * - R6
      - A short enable drop could be missed, and enable high through power-up left the
        counter uncleared.
@@ -71,8 +71,11 @@ run; all come from the schematic.
      - CI CPU: 34 or more 288-clock transistor runs at about 1.2 CPU-s a clock.
      - breaks the CI limit
      - Runs counted; whole-circuit transient held at 0.3 CPU-s a clock.
-     - Measured from the logs of the dc runs at tt; per-run times from the signoff logs are in the
-       README. Not met: the dc runs at tt took 5.6 to 7.3 s a clock at reltol=1e-4 (8 to 13 runs sharing 8 cores), about 3 s at reltol=1e-3, where runs stop at random; the tone stopped after 1.8 h. Listed in signoff/pending (cpu_per_clock, ci_time).
+     - Measured from the run folders of the CI run of 24 December. Not met: a 300-clock dc run
+       takes 690 to 830 s with eight sharing eight cores (2.3 to 2.8 s a clock), after the
+       step-control fixes in doc/failures.rst took it from 5.6 to 7.3 s; the 2,089-clock tone
+       would need about 85 minutes and is limited to 45 (it stopped with 'timestep too small' at
+       925 clocks); the whole CI run took 71 minutes. Listed in signoff/pending (cpu_per_clock, ci_time).
    * - W1
      - After a long sleep the outputs drift to vdd while the wells stay near vcm; on
        enable Ci1 pulls the wells down and the pair's source is forward-biased.

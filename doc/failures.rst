@@ -33,24 +33,30 @@ Loop and whole circuit
   ground, below the wire load estimated on every net. With it the stress deck ran through in
   30 of 30 runs at reltol 1e-3 and 1e-4 (6 of 12 stopped without it, 1 of 6 with 0.1 fF), and
   the integrator updates of a 100-clock run agreed to 1e-7 V with those of a reltol=1e-5 run
-  without it.
+  without it. It does not cure the failures alone (see below).
 - **Whole-circuit transient far over its CPU budget.** The first integration ran at
   11.8 CPU-s a clock against a budget of 0.3. A profile showed 276 PSP transistors at about
   4 us an evaluation, about 4 Newton iterations a step and 750 steps a clock, 85 % of them in
   the 100 ns after each clock edge, where the clock generator's gates switch one after the
-  other; the clock generator alone takes about 200 steps a clock. Two settings made it
-  worse than it needed to be. ngspice lowers ``trtol`` to 1 in any circuit with XSPICE
-  devices unless ``xtrtol`` is set, so the co-simulated sequencer silently tightened the
-  truncation limit sevenfold. And ``reltol`` sets both the Newton tolerance and the
-  truncation limit: from ``reltol=5e-4`` up the integrators leak charge (0.5 % to 5 % a
-  clock, with the ones density off by up to 3 %), so the step must be widened through
-  ``trtol`` and ``chgtol`` instead. Fix: the dc and tone decks keep ``reltol=1e-4`` and run at
-  ``trtol=7`` (with ``xtrtol``) and ``chgtol=1e-13`` (``benches/sequencer_cosim.spice``),
-  about 2.3 CPU-s a clock at tt, with integrator updates equal to those of a reltol=1e-5
-  run. Looser values failed: ``chgtol=1e-12`` broke the loop (density 0.685 for 0.75, the
-  first integrator leaking 4 % a clock), and ``trtol=20`` with ``chgtol=1e-13`` stopped 4 of
-  27 dc runs with 'timestep too small' (the other 23 were ended unfinished). The rest, against the budget of 0.3 CPU-s a clock,
-  is still open (signoff/pending).
+  other; the clock generator alone takes about 200 steps a clock. ngspice lowers ``trtol`` to
+  1 in any circuit with XSPICE devices unless ``xtrtol`` is set, so the co-simulated
+  sequencer had silently tightened the truncation limit sevenfold. ``reltol`` sets both the
+  Newton tolerance and the truncation limit, and neither end can be loosened far: from
+  ``reltol=5e-4`` up the integrators leak charge (0.5 % to 5 % a clock, with the ones density
+  off by up to 3 %), and looser truncation brings the timestep failures back (``trtol=7``
+  with ``chgtol=1e-13`` at reltol 1e-4 stopped 4 of 9 dc runs; ``trtol=20`` stopped every
+  case tried; ``chgtol=1e-12`` broke the loop, the first integrator leaking 4 % a clock).
+  Fix: ``reltol=3e-5`` for every run, and ``trtol=7`` (with ``xtrtol``) and ``chgtol=1e-13``
+  for the runs with the co-simulated sequencer (``benches/sequencer_cosim.spice``). Two dc runs
+  that had stopped at 414 us and 553 us then ran past those points, at about 2.5 CPU-s a clock
+  at tt. The rest,
+  against the budget of 0.3 CPU-s a clock, is still open (signoff/pending).
+- **"Timestep too small", still open.** With the settings above the CI run of 24 December got
+  all nine nominal dc runs (300 clocks each), the three wake runs and the power run through,
+  but the tone stopped at 3.62 ms (925 clocks), two of 16 mismatch samples at 39 us and
+  256 us, and the powerdown run at 113 us. Tighter settings cost run time that CI does not
+  have, so the rows stand in signoff/pending until the cause behind the remaining failures
+  is found.
 - **Wake bench's operating point failed at ss_cold.** With the outputs started at vdd and the
   wells at vcm, gmin and source stepping both failed. Fix: ``rshunt=1e11`` in that bench only
   (10 pA at 1 V on each node, against bias currents of 300 nA and more).

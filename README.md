@@ -26,62 +26,59 @@ coefficients match by construction. Every capacitor is an array of 125 fF cap_cm
 ## Results
 
 Every figure comes from the schematic (transistors with junction areas and estimated wire
-loads); nothing is drawn yet. The runs are those of 24 December 2026: the dc runs of a `signoff run
-signoff/mica_delta.toml` that was stopped once they were done (below "run"), and `signoff sim`
-of single benches at the corner named (below "sim"). Figures are the worst over the points
-listed. No whole `signoff run` and no clean-clone CI run has finished with these sources; see
-"Run time" below.
+loads); nothing is drawn yet. All come from one `signoff run signoff/mica_delta.toml` in a
+fresh clone with an empty HOME, as CI runs it, on 24 December 2026 on 8 cores ("CI run"
+below), except the power-down current, which that run did not measure. Figures are the
+worst over the points listed.
 
-| row | limit | figure | where | run |
-|---|---|---|---|---|
-| tone_typical | ≥ 70 dB | **not measured**: ngspice stopped at 4.09 ms of 8.16 ms ('timestep too small') | tt, -6 dBFS at 375 Hz, 2048 bits | sim tone |
-| ones_density | ≤ 1.5 % | 0.00 % (64, 128 and 192 ones of 256) | tt, ss_cold, ff_hot; vin -0.25, 0, 0.25 V | run dc |
-| ones_density_mismatch | ≤ 1.5 % | **0.00 % in 15 runs**; 1 run stopped ('timestep too small' at 50.8 us) | tt, vin ±0.25 V, 8 samples | run dc |
-| well_junction | ≤ 0.3 V | 0.061 V | every dc run | run dc |
-| input_switch | ≤ 50 uV | 6.9 uV | ff_hot (tt 5.1, ss_cold 3.5) | sim switch |
-| ota1_gain | ≥ 50 dB | 58.7 dB | ff_hot (tt 61.8, ss_cold 63.3) | sim ota1 |
-| ota1_phase_margin | ≥ 55 deg | 68.4 deg | ff_hot (tt 72.2, ss_cold 75.1) | sim ota1 |
-| ota1_cm_phase_margin | ≥ 55 deg | 65.0 deg | ff_hot (tt 69.2, ss_cold 71.5) | sim ota1 |
-| ota2_phase_margin | ≥ 55 deg | 90.0 deg | ff_hot (tt 90.3, ss_cold 90.4) | sim ota2 |
-| ota2_cm_phase_margin | ≥ 55 deg | 81.7 deg | ff_hot (tt 85.8, ss_cold 87.8) | sim ota2 |
-| bias_startup | ≤ 2 % | 0 % | every corner | sim startup |
-| wake_bias | ≤ 2 % | 0.052 % | ss_cold (tt 0.007 %, 0.49 mV, 0.026 V; ff_hot 0.0007 %, 0.06 mV, 0.011 V) | sim wake |
-| wake_common_mode | ≤ 10 mV | 3.9 mV | ss_cold (tt 0.007 %, 0.49 mV, 0.026 V; ff_hot 0.0007 %, 0.06 mV, 0.011 V) | sim wake |
-| wake_well_junction (own row) | ≤ 0.3 V | 0.045 V | ss_cold (tt 0.007 %, 0.49 mV, 0.026 V; ff_hot 0.0007 %, 0.06 mV, 0.011 V) | sim wake |
-| powerdown_current | ≤ 300 nA | **358 nA, missed**: sequencer logic 276 nA, analog 83 nA | ff_hot | sim powerdown |
-| active_power | ≤ 80 uW | 49.3 uW (logic 0.06 uW) | tt | sim power |
-| sndr, dynamic_range, model_agreement | | not built: the model comes later | | |
-| sequencer_bench, sequencer_reset, flow_* | | not built: the logic's bench and flow come later | | |
+| row | limit | figure | where |
+|---|---|---|---|
+| tone_typical | ≥ 70 dB | **not measured**: the 2,089-clock run stopped with 'timestep too small' at 3.62 ms (about 925 clocks) | tt, -6 dBFS at 375 Hz, 2048 bits |
+| ones_density | ≤ 1.5 % | 0.00 % (64, 128 and 192 ones of 256) | tt, ss_cold, ff_hot; vin -0.25, 0, 0.25 V |
+| ones_density_mismatch | ≤ 1.5 % | **not measured**: 14 samples give 0.00 % or 0.39 %, but samples 4 and 5 at vin = 0.25 V stopped with 'timestep too small' | tt, vin ±0.25 V, 8 samples |
+| well_junction | ≤ 0.3 V | 0.058 V | tt, vin ±0.25 V (ss_cold 0.056 V, ff_hot 0.041 V) |
+| input_switch | ≤ 50 uV | 7.8 uV | ss_cold (tt 4.5, ff_hot 6.4) |
+| ota1_gain | ≥ 50 dB | 58.7 dB | ff_hot (tt 61.8, ss_cold 63.3) |
+| ota1_phase_margin | ≥ 55 deg | 68.3 deg | ff_hot (tt 72.1, ss_cold 75.0) |
+| ota1_cm_phase_margin | ≥ 55 deg | 64.7 deg | ff_hot (tt 69.0, ss_cold 71.2) |
+| ota2_phase_margin | ≥ 55 deg | 90.0 deg | ff_hot (tt 90.3, ss_cold 90.4) |
+| ota2_cm_phase_margin | ≥ 55 deg | 81.5 deg | ff_hot (tt 85.9, ss_cold 87.6) |
+| bias_startup | ≤ 2 % | 0.00001 % | ff_hot (tt and ss_cold 0 %) |
+| wake_bias | ≤ 2 % | 0.053 % | ss_cold (tt 0.0065 %, ff_hot 0.0007 %) |
+| wake_common_mode | ≤ 10 mV | 4.0 mV | ss_cold (tt 0.49 mV, ff_hot 0.06 mV) |
+| wake_well_junction (own row) | ≤ 0.3 V | 0.045 V | ss_cold (tt 0.026 V, ff_hot 0.011 V) |
+| powerdown_current | ≤ 300 nA | **not measured** in the CI run ('timestep too small' at 113 us); 358 nA, missed, in a `signoff sim` of the same bench at reltol 1e-5 on 24 December (sequencer logic 276 nA, analog 83 nA) | ff_hot |
+| active_power | ≤ 80 uW | 49.3 uW (logic 0.07 uW) | tt |
+| sndr, dynamic_range, model_agreement | | not built: the model comes later | |
+| sequencer_bench, sequencer_reset, flow_* | | not built: the logic's bench and flow come later | |
 
-Other figures of the same runs: integrator swings 0.37 V (OTA1) and 0.22 V (OTA2)
-differential at most at vin = ±0.25 V; first-stage output 0.33 to 0.41 V with 61 mV or more
-of saturation margin; the pair's rest reverse bias 0.03 to 0.05 V; the pair's in-band noise
-referred to the wells 7.2e-10 to 7.5e-10 V² (an estimate from .noise, as devices are silent in
-transient, against a budget of 1.2e-9 V²); bias and OTA supply current 40.7 uA at tt (startup bench).
+Other figures of the CI run: integrator swings at most 0.37 V (OTA1) and 0.22 V (OTA2)
+differential at vin = ±0.25 V, 0.39 V and 0.26 V in the mismatch samples; first-stage output
+0.33 V (ff_hot) to 0.41 V (ss_cold) with at least 61 mV of saturation margin; the pair's rest
+reverse bias 0.031 to 0.053 V; the pair's in-band noise referred to the wells 7.2e-10 to
+7.5e-10 V² (an estimate from .noise, as devices are silent in transient, against a budget of
+1.2e-9 V²); bias and OTA supply current 40.7 uA at tt (startup bench).
 
 ### Run time
 
-Whole-circuit transients are far over the plan's budget of 0.3 CPU-s a clock (finding R8). The
-dc runs at tt, with gear and reltol=1e-4, took 1,680 to 2,200 s of wall time for 300 clocks
-(5.6 to 7.3 s a clock) while 8 to 13 runs shared the 8 cores; at reltol=1e-3 a clock cost
-about 3 s, but runs then stop at random with 'timestep too small' (doc/failures.rst). A profile
-at reltol=1e-3 found about 400 steps a clock, most of them in the 20 ns after each clock edge
-where the clock generator's phases switch, about 4 Newton iterations a step and 1.2 ms of
-device evaluation an iteration for 276 PSP transistors.
+Whole-circuit transients are far over the plan's budget of 0.3 CPU-s a clock (finding R8).
+In the CI run a 300-clock dc run took 690 to 830 s with eight runs sharing the eight cores,
+2.3 to 2.8 s a clock. About 200 steps a clock go to the clock generator's gates switching
+one after the other, at about 4 Newton iterations a step and about 1 ms of device evaluation
+an iteration for 276 PSP transistors. The integration settings that got the runs through
+without 'timestep too small', and the ones that did not, are in doc/failures.rst.
 
-Wall time of each run, from the run folders of the signoff logs (8 to 13 runs sharing 8 cores):
-
-| bench | runs | time a run |
+| bench | runs | time a run in the CI run |
 |---|---|---|
-| dc (300 clocks) | 9 corner and input points, 16 mismatch samples | 1,680 to 2,200 s |
-| tone (2,089 clocks) | tt | stopped after 1.8 h at 1,046 clocks |
-| wake, power, powerdown (42 to 69 clocks, reltol=1e-5) | one a corner | about 15 to 30 min |
-| switch | every corner | 14 to 24 s |
-| startup | every corner | 8 to 13 s |
-| ota1, ota2 | every corner | 2 to 4 s |
+| dc (300 clocks) | 9 corner and input points, 16 mismatch samples | 690 to 830 s |
+| tone (2,089 clocks) | tt | stopped after about 37 min at 925 clocks |
+| wake, power, powerdown (42 to 69 clocks, kit-cell sequencer) | one a corner | 15 to 27 min; powerdown stopped after 10 min |
+| switch, startup, ota1, ota2 | every corner | under a minute |
 
-A whole `signoff run` therefore takes several hours on 8 cores, against CI's aim of 30 minutes;
-both stand in signoff/pending.
+The CI run took 71 minutes (4,247 s for the whole of `.ci/run`) against CI's aim of 30 minutes.
+A whole tone would need about 85 minutes, so its run limit is now 45 minutes, which bounds a
+whole run at about 80 minutes; the run has not been repeated with that limit. Both stand in
+signoff/pending.
 
 ## Blocks
 
@@ -115,8 +112,9 @@ make typical    # the whole modulator at tt: tone bench and its bitstream spectr
 make test       # builds the sequencer, runs its Icarus testbench and the Python tests
 ```
 
-The tone run of 24 December 2026 stopped before its end ('timestep too small'), so no
-spectrum plot is committed yet and `make typical` ends with an error.
+The tone needs about 85 minutes at 2.4 CPU-s a clock and has not been run to its end yet (the
+CI run's stopped with 'timestep too small' at 925 clocks), so no spectrum plot is committed and
+`make typical` ends with an error.
 
 `make signoff` runs `signoff run signoff/mica_delta.toml`, which is what CI runs, together
 with `make test` (see `.ci/run`). `make sizing` regenerates the gm/ID and delay tables in
