@@ -10,7 +10,6 @@ vinn inn_src 0 0.6
 ven enable_src 0 pwl(0 0 {t_enable} 0 {t_enable+2n} {vdd})
 vrst rst_n_src 0 {vdd}
 
-
 .control
 save v(ready) v(vdd) i(vsup) i(v.xdut.xseq.vlogic)
 tran 10n 270u 0 100n

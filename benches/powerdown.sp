@@ -11,7 +11,6 @@ vinn inn_src 0 0.6
 ven enable_src 0 pwl(0 0 {t_enable} 0 {t_enable+2n} {vdd} {t_off} {vdd} {t_off+2n} 0)
 vrst rst_n_src 0 {vdd}
 
-
 .control
 save v(ready) i(vsup) i(v.xdut.xseq.vlogic)
 tran 10n 210u 0 100n

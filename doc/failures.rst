@@ -74,6 +74,11 @@ Loop and whole circuit
   flip-flops. Not fixed yet: a counter on its own supply, switched off with bias_en by a PMOS
   header and held cleared by the synchroniser while its supply comes up, was drafted but not
   yet verified, so it is not in the design; the row stands in signoff/pending.
+- **Bench harness lost its bit load.** An edit of ``benches/harness.spice`` that moved the
+  integration option replaced everything after it, so for some runs the macro's bit output had
+  no load and no bench buffer. Those runs (among them the first tests of the power-gated
+  counter and of a 1 pS shunt on every node) were discarded. Fix: the bit load restored;
+  every figure in the README comes from runs made after it.
 - **d_cosim cannot run twice in one ngspice run.** A second ``tran`` in the same deck
   found the Icarus run already finished and the sequencer ports at zero. Fix: one transient a
   deck; the CPU profile compares two decks of different length.
