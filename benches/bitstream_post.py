@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Figures of a whole-circuit run from its bitstream: ones density (dc) or SNDR and SFDR (tone)."""
+"""Figures of a whole-circuit run: ones density (dc) or SNDR and SFDR (tone), and decision errors."""
 
 import argparse
 import os
@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model import bitstream, spectrum  # noqa: E402
+from model import bitstream, decisions, spectrum  # noqa: E402
 
 RATE = 256e3
 PERIOD = 1 / RATE
@@ -27,6 +27,7 @@ def main():
     folder = Path(arguments.folder)
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
+        judged = decisions.judge_file(folder / "decide.txt", vdd, PERIOD)
         bits = bitstream.bits_after_ready(folder / "bit.txt", vdd, arguments.clocks, PERIOD)
         np.savetxt(folder / "bits.txt", bits[None, :], fmt="%d", delimiter="")
         print(f"ones = {int(bits.sum())}")
@@ -38,6 +39,9 @@ def main():
             for name in ("sndr_db", "sfdr_dbc", "signal_dbfs"):
                 print(f"{name} = {result[name]:.3f}")
             print(f"signal_hz = {result['signal_hz']:.3f}")
+
+        for name in ("decision_errors", "decisions", "decisions_near"):
+            print(f"{name} = {judged[name]}")
     except KeyError as error:
         sys.exit(f"bitstream_post: {error} is not set")
     except (ValueError, OSError) as error:

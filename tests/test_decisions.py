@@ -1,3 +1,8 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -58,7 +63,8 @@ def build(inputs, bits=None, flip=(), unresolved=(), separation=5e-9, end=None):
     grid = grid[grid <= end]
     record = {"time": grid}
     for name, (times, values) in points.items():
-        record[name] = np.interp(grid, np.append(times, max(times[-1], end) + PERIOD), np.append(values, values[-1]))
+        last = max(times[-1], end) + PERIOD
+        record[name] = np.interp(grid, np.append(times, last), np.append(values, values[-1]))
     return record
 
 
@@ -179,3 +185,37 @@ def test_ready_never_rises():
     record["v(ready)"] = np.zeros_like(record["time"])
     with pytest.raises(decisions.DecisionError, match="ready never rises"):
         decisions.judge(record, VDD)
+
+
+def run_post(folder, mode="dc"):
+    script = Path(__file__).resolve().parent.parent / "benches" / "bitstream_post.py"
+    environment = dict(os.environ, SIGNOFF_VDD=str(VDD))
+    return subprocess.run([sys.executable, str(script), mode, "--clocks", "4", "--folder", str(folder)],
+                          capture_output=True, text=True, env=environment)
+
+
+def write_bits(record, path):
+    # bit and ready as wrdata writes two vectors, each with its own time column
+    time = record["time"]
+    np.savetxt(path, np.column_stack([time, record["v(xdut.q)"], time, record["v(ready)"]]), fmt="% .8e")
+
+
+def test_post_prints_the_figures(tmp_path):
+    record = build(clean_inputs(), flip={6})
+    write_bits(record, tmp_path / "bit.txt")
+    write(record, tmp_path / "decide.txt")
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert "decision_errors = 1" in lines
+    assert f"decisions = {AFTER_READY}" in lines
+    assert "decisions_near = 0" in lines
+
+
+@pytest.mark.parametrize("mode", ["dc", "tone"])
+def test_post_fails_without_decide_file(tmp_path, mode):
+    write_bits(build(clean_inputs()), tmp_path / "bit.txt")
+    result = run_post(tmp_path, mode)
+    assert result.returncode != 0
+    assert "decide.txt: no such file" in result.stderr
+    assert "decision" not in result.stdout
