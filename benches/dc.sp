@@ -12,9 +12,14 @@ vrst rst_n_src 0 {vdd}
 
 .include rest_state.spice
 .control
-save v(bit_out) v(ready) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.s1p) v(xdut.s1n) v(xdut.xota1.tail)
+save v(bit_out) v(ready) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.s1p) v(xdut.s1n) v(xdut.xota1.tail) v(xdut.p1) v(xdut.xcmp.outp) v(xdut.xcmp.outn) v(xdut.q)
 tran 10n 1170u 0 100n
 wrdata bit.txt v(bit_out) v(ready)
+set wr_singlescale
+set wr_vecnames
+wrdata decide.txt v(xdut.p1) v(xdut.o2p) v(xdut.o2n) v(xdut.xcmp.outp) v(xdut.xcmp.outn) v(xdut.q) v(ready)
+unset wr_singlescale
+unset wr_vecnames
 
 * well junction and swings, from enable to the end
 let well_p = v(xdut.xota1.tail)-v(xdut.s1p)

@@ -26,10 +26,14 @@ xlpp outp outn vdd vdd sg13_lv_pmos w=1u l=0.25u ad=0.34p as=0.34p pd=2.68u ps=2
 xlpn outn outp vdd vdd sg13_lv_pmos w=1u l=0.25u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * RESET
-xrop outp clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xron outn clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xrdp dip clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xrdn din clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* The reset devices follow the clock through two inverters, so at the phase end the tail is
+* open before they pull the outputs up, and the set-reset latch never sees both outputs low.
+xckd1 clk clkb vdd vss comparator_inv
+xckd2 clkb clkd vdd vss comparator_inv
+xrop outp clkd vdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xron outn clkd vdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xrdp dip clkd vdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xrdn din clkd vdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * SET-RESET LATCH
 * Buffer both latch outputs before the NAND latch. A NAND input loads its
@@ -43,6 +47,14 @@ xbufn2 setn setnb vdd vss comparator_inv
 * outp falls when inp is above inn, which sets q
 xsetq setpb qb q vdd vss comparator_nand2
 xsetqb setnb q qb vdd vss comparator_nand2
+
+* REGENERATION LOAD
+* About 100 fF on each latch output slows regeneration to a time constant of a few hundred ps,
+* so the decision takes 3 to 5 ns and every integration step across it stays shorter than
+* the time constant. With only the wire load an implicit step of 1 ns damped or reversed the
+* regeneration and the latch landed in the wrong state.
+xcop outp vss cap_cmim w=8u l=8u
+xcon outn vss cap_cmim w=8u l=8u
 
 * WIRE LOAD
 cwo1 outp vss 1f
