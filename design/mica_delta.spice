@@ -38,8 +38,10 @@ xs1_tsp t1p s1n p2e p2eb vdd vss tgate w=1u l=0.13u
 xs1_tsn t1n s1p p2e p2eb vdd vss tgate w=1u l=0.13u
 xcs1p t1p b1p cmim_x8
 xcs1n t1n b1n cmim_x8
-xci1p o1p s1n cmim_x32
-xci1n o1n s1p cmim_x32
+* The integrating capacitors have their bottom plate (MINUS) on the OTA output, so its
+* parasitic to the substrate loads the output and not the summing node and wells.
+xci1p s1n o1p cmim_x32
+xci1n s1p o1n cmim_x32
 xota1 vdd vss s1p s1n o1p o1n vcm iota1 icm1 vgb ota
 
 * SECOND INTEGRATOR
@@ -61,8 +63,8 @@ xcs2p t2p b2p cmim_x2
 xcs2n t2n b2n cmim_x2
 xcr2p t2p c2p cmim_x1
 xcr2n t2n c2n cmim_x1
-xci2p o2p s2n cmim_x4
-xci2n o2n s2p cmim_x4
+xci2p s2n o2p cmim_x4
+xci2n s2p o2n cmim_x4
 xota2 vdd vss s2p s2n o2p o2n vcm iota2 icm2 vgb ota
 
 * RESET
