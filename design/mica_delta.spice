@@ -18,10 +18,11 @@ xinv_tie tieb tie_raw vdd vss sg13g2_inv_1
 * BIAS, CLOCK AND COMPARATOR
 xbias vdd vss bias_en vcm iota1 iota2 icm1 icm2 vgb bias
 xclk vdd vss clk clk_en q p1 p1b p1e p1eb p2 p2b p2e p2eb p2d p2db p2n p2nb clockgen
-* The comparator decides on the rising clock, once OTA2 has settled at the end of phi2, and
-* rests with the clock in power-down.
-xcmp_clk clk_cmp clk clk_en vdd vss sg13g2_and2_1
-xcmp vdd vss o2p o2n clk_cmp q qb comparator
+* The comparator decides on the early phase 1, after p2d and p2n have fallen. Clocked
+* from clk, ahead of the phase 2 fall, a new bit swapped the references on the sampling
+* capacitors while their top-plate switches were still turning off, and up to 6 % of a
+* step of charge reached the summing nodes whenever the bit changed.
+xcmp vdd vss o2p o2n p1e q qb comparator
 xbuf_bit bit q vdd vss sg13g2_buf_1
 
 * FIRST INTEGRATOR
@@ -117,7 +118,6 @@ cw_p2db p2db vss 20f
 cw_p2n p2n vss 20f
 cw_p2nb p2nb vss 20f
 cw_q q vss 5f
-cw_clk_cmp clk_cmp vss 5f
 cw_iota1 iota1 vss 10f
 cw_iota2 iota2 vss 10f
 cw_icm1 icm1 vss 10f

@@ -6,6 +6,16 @@ Each note gives what failed, its cause and the fix. All were met in schematic si
 Loop and whole circuit
 ----------------------
 
+- **Integrator charge lost whenever the bit changed.** With the comparator clocked from
+  ``clk``, its decision came 5 ns after the clock edge, while p2d and p2n were still high and
+  the top-plate switches (p2e) were only just turning off. A new bit swapped the references
+  on Cs1 and Cr2 for a few nanoseconds, the top plates jumped by about 0.47 V and part of that
+  charge reached the summing nodes. OTA1's state fell by up to 6 % of a step in the next
+  phase 1, so the loop behaved as a leaky integrator with a bit-dependent error. It showed as
+  the same leak at reltol 1e-5 as at 1e-3 in 130-clock runs at tt, vin = +0.25 V. Fix: the
+  comparator is clocked by p1e, which the non-overlap latch raises only after p2d and p2n have
+  fallen. The per-clock updates are then +0.1875 and -0.0624 V against the ideal +0.1875 and
+  -0.0625 V.
 - **Sequencer counted two edges a clock in d_cosim.** ``adc_bridge`` with separate low and
   high thresholds passes an unknown level while the clock crosses between them, and the RTL
   counts 0 to x and x to 1 as two rising edges, so the integrators were released after six
