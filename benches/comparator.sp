@@ -39,12 +39,12 @@ rsn srcn inn 10k
 cip inp 0 0.5p
 cin inn 0 0.5p
 
-xdut vddq 0 inp inn p1 q qb comparator
+xdut vddq 0 inp inn p1e q qb comparator
 xout bit qb vdda 0 sg13g2_buf_1
 cbit bit 0 20f
 
 .options method=gear reltol=1e-4
-.save v(p1) v(q) v(qb) v(inp) v(inn) v(srcp) v(srcn) i(vdut) v(vddq)
+.save v(p1) v(p1e) v(q) v(qb) v(inp) v(inn) v(srcp) v(srcn) i(vdut) v(vddq)
 
 .control
 set num_threads=1
@@ -93,7 +93,7 @@ foreach k 2 3 4 5
   let tfrom = tfirst + $k*tper
   let tclock = -1
   let tout = -1
-  meas tran tclock when v(p1)=$&half rise=1 td=$&tfrom
+  meas tran tclock when v(p1e)=$&half rise=1 td=$&tfrom
   if $k = 2 or $k = 4
     meas tran tout when v(q)=$&half rise=1 td=$&tfrom
   else

@@ -1,4 +1,4 @@
-wake: bias currents and output common modes 20 us after enable, from a long sleep
+wake: bias and OTA branch currents and output common modes 20 us after enable, from a long sleep
 .include harness.spice
 .include sequencer_cells.spice
 
@@ -32,30 +32,55 @@ save i(vrsi) v(tk)
 save v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.s1p) v(xdut.s1n) v(xdut.xota1.tail)
 save @n.xdut.xbias.xmo1.nsg13_lv_nmos[ids] @n.xdut.xbias.xmo2.nsg13_lv_nmos[ids]
 save @n.xdut.xbias.xmo3.nsg13_lv_pmos[ids] @n.xdut.xbias.xmo4.nsg13_lv_pmos[ids]
+save @n.xdut.xota1.xmt.nsg13_lv_pmos[ids] @n.xdut.xota1.xm9.nsg13_lv_pmos[ids] @n.xdut.xota1.xm10.nsg13_lv_pmos[ids] @n.xdut.xota1.xmh.nsg13_lv_pmos[ids]
+save @n.xdut.xota1.xm15.nsg13_lv_nmos[ids] @n.xdut.xota1.xm3c.nsg13_lv_nmos[ids] @n.xdut.xota1.xm4c.nsg13_lv_nmos[ids]
+save @n.xdut.xota2.xmt.nsg13_lv_pmos[ids] @n.xdut.xota2.xm9.nsg13_lv_pmos[ids] @n.xdut.xota2.xm10.nsg13_lv_pmos[ids] @n.xdut.xota2.xmh.nsg13_lv_pmos[ids]
+save @n.xdut.xota2.xm15.nsg13_lv_nmos[ids] @n.xdut.xota2.xm3c.nsg13_lv_nmos[ids] @n.xdut.xota2.xm4c.nsg13_lv_nmos[ids]
 tran 10n 165u 0 100n
 
-let iota1 = abs(@n.xdut.xbias.xmo1.nsg13_lv_nmos[ids])
-let iota2 = abs(@n.xdut.xbias.xmo2.nsg13_lv_nmos[ids])
-let icm1 = abs(@n.xdut.xbias.xmo3.nsg13_lv_pmos[ids])
-let icm2 = abs(@n.xdut.xbias.xmo4.nsg13_lv_pmos[ids])
 let cm1 = (v(xdut.o1p)+v(xdut.o1n))/2
 let cm2 = (v(xdut.o2p)+v(xdut.o2n))/2
 let well_p = v(xdut.xota1.tail)-v(xdut.s1p)
 let well_n = v(xdut.xota1.tail)-v(xdut.s1n)
 
-* one clock from 20 us after enable, and one clock after ready as the final value
-meas tran iota1_wake avg iota1 from=25u to=28.90625u
-meas tran iota2_wake avg iota2 from=25u to=28.90625u
-meas tran icm1_wake avg icm1 from=25u to=28.90625u
-meas tran icm2_wake avg icm2 from=25u to=28.90625u
-meas tran cm1_wake avg cm1 from=25u to=28.90625u
-meas tran cm2_wake avg cm2 from=25u to=28.90625u
-meas tran iota1_final avg iota1 from=160u to=163.90625u
-meas tran iota2_final avg iota2 from=160u to=163.90625u
-meas tran icm1_final avg icm1 from=160u to=163.90625u
-meas tran icm2_final avg icm2 from=160u to=163.90625u
-meas tran cm1_final avg cm1 from=160u to=163.90625u
-meas tran cm2_final avg cm2 from=160u to=163.90625u
+* BRANCH CURRENTS
+* Each current is read at exactly 20 us after enable and again 35 clocks later, at the same
+* phase of the clock, as its final value. The bias cell's output mirrors and the OTAs' own
+* tail, second-stage and common-mode branches are read, so a slow node inside an OTA shows.
+let t_wake = 25u
+let t_final = 25u + 35*3.90625u
+let settle_pct = 0
+let currents_dead = 0
+foreach vector @n.xdut.xbias.xmo1.nsg13_lv_nmos[ids] @n.xdut.xbias.xmo2.nsg13_lv_nmos[ids] @n.xdut.xbias.xmo3.nsg13_lv_pmos[ids] @n.xdut.xbias.xmo4.nsg13_lv_pmos[ids] @n.xdut.xota1.xmt.nsg13_lv_pmos[ids] @n.xdut.xota1.xm9.nsg13_lv_pmos[ids] @n.xdut.xota1.xm10.nsg13_lv_pmos[ids] @n.xdut.xota1.xmh.nsg13_lv_pmos[ids] @n.xdut.xota1.xm15.nsg13_lv_nmos[ids] @n.xdut.xota1.xm3c.nsg13_lv_nmos[ids] @n.xdut.xota1.xm4c.nsg13_lv_nmos[ids] @n.xdut.xota2.xmt.nsg13_lv_pmos[ids] @n.xdut.xota2.xm9.nsg13_lv_pmos[ids] @n.xdut.xota2.xm10.nsg13_lv_pmos[ids] @n.xdut.xota2.xmh.nsg13_lv_pmos[ids] @n.xdut.xota2.xm15.nsg13_lv_nmos[ids] @n.xdut.xota2.xm3c.nsg13_lv_nmos[ids] @n.xdut.xota2.xm4c.nsg13_lv_nmos[ids]
+  let branch = abs($vector)
+  let i_wake = -1
+  let i_final = -1
+  meas tran i_wake find branch at=$&t_wake
+  meas tran i_final find branch at=$&t_final
+  let share = abs(i_wake/i_final-1)*100
+  echo "$vector: $&i_wake A at 20 us, $&i_final A final, $&share %"
+  if share > settle_pct
+    let settle_pct = share
+  end
+  if i_wake lt 0
+    let currents_dead = currents_dead + 1
+  end
+  if i_final lt 1e-8
+    let currents_dead = currents_dead + 1
+  end
+end
+let iota1 = abs(@n.xdut.xbias.xmo1.nsg13_lv_nmos[ids])
+let iota2 = abs(@n.xdut.xbias.xmo2.nsg13_lv_nmos[ids])
+let icm1 = abs(@n.xdut.xbias.xmo3.nsg13_lv_pmos[ids])
+let icm2 = abs(@n.xdut.xbias.xmo4.nsg13_lv_pmos[ids])
+meas tran iota1_final find iota1 at=$&t_final
+meas tran iota2_final find iota2 at=$&t_final
+meas tran icm1_final find icm1 at=$&t_final
+meas tran icm2_final find icm2 at=$&t_final
+meas tran cm1_wake find cm1 at=$&t_wake
+meas tran cm2_wake find cm2 at=$&t_wake
+meas tran cm1_final find cm1 at=$&t_final
+meas tran cm2_final find cm2 at=$&t_final
 meas tran well_p_max max well_p from=5u to=165u
 meas tran well_n_max max well_n from=5u to=165u
 let well_forward = well_p_max
@@ -66,7 +91,7 @@ echo "well_forward_v = $&well_forward"
 
 * A run that stopped early gives no final values, so every figure is nan.
 let tlast = time[length(time)-1]
-let short_run = tlast lt 163.9u
+let short_run = tlast lt t_final
 
 * FIGURES
 * A final current outside 25% of its design value, or a final common mode more than 50 mV from
@@ -76,25 +101,9 @@ meas tran tkel avg v(tk) from=160u to=163.90625u
 let design = 4.5e-7*(tkel/300.15)*(167.8k*irs/0.07)
 let bias_dead = (abs(iota1_final/design-1) gt 0.25) + (abs(iota2_final/design-1) gt 0.25)
 let bias_dead = bias_dead + (abs(icm1_final/design-1) gt 0.25) + (abs(icm2_final/design-1) gt 0.25)
+let bias_dead = bias_dead + currents_dead
 let cm_dead = (abs(cm1_final-0.6) gt 0.05) + (abs(cm2_final-0.6) gt 0.05)
-let settle_pct = 0
 let cm_mv = 0
-let share = abs(iota1_wake/iota1_final-1)*100
-if share > settle_pct
-  let settle_pct = share
-end
-let share = abs(iota2_wake/iota2_final-1)*100
-if share > settle_pct
-  let settle_pct = share
-end
-let share = abs(icm1_wake/icm1_final-1)*100
-if share > settle_pct
-  let settle_pct = share
-end
-let share = abs(icm2_wake/icm2_final-1)*100
-if share > settle_pct
-  let settle_pct = share
-end
 let drift = abs(cm1_wake-cm1_final)*1000
 if drift > cm_mv
   let cm_mv = drift
