@@ -5,9 +5,9 @@ KIT := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 CONFIG := signoff/mica_delta.toml
 BUILD := build/rtl
 
-.PHONY: all setup rtl test test-python test-rtl typical signoff sizing clean
+.PHONY: all setup rtl layout test test-python test-rtl typical signoff sizing clean
 
-all: setup rtl design/cmim_arrays.spice
+all: setup rtl design/cmim_arrays.spice layout
 
 # SET-UP
 build/setup.stamp: requirements.txt
@@ -43,6 +43,14 @@ rtl: $(BUILD)/sequencer_cosim.vvp $(BUILD)/sequencer_cells.spice
 
 design/cmim_arrays.spice: design/cmim_arrays.py
 	$(PYTHON) $< $@
+
+# LAYOUT
+build/ota.gds: layout/ota.py
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
+	mkdir -p build
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r $< -rd out=$@
+
+layout: build/ota.gds
 
 # TESTS
 $(BUILD)/sequencer_tb.vvp: rtl/sequencer.sv tests/rtl/sequencer_tb.sv $(BUILD)/kit_cells.v

@@ -14,14 +14,9 @@ xm1 o1n vgb tail inp sg13_lv_pmos w=150u l=5u ng=30 ad=51p as=51p pd=300.68u ps=
 xm2 o1p vgb tail inn sg13_lv_pmos w=150u l=5u ng=30 ad=51p as=51p pd=300.68u ps=300.68u ; as xm1
 
 * FLOATING WELLS
-* The MOS model has no well to substrate junction. Each device sits in two drawn wells of
-* 40 um x 20 um, modelled with the area, sidewall and leakage figures of the kit's n-well diode.
-dwp1 vss inp dwell area=800p pj=120u
-dwp2 vss inp dwell area=800p pj=120u
-dwn1 vss inn dwell area=800p pj=120u
-dwn2 vss inn dwell area=800p pj=120u
-.model dwell d is=4.05e-6 jsw=1.73e-11 n=1.01 xti=2.11 cj=7.01e-5 mj=0.387 vj=0.336
-+ cjsw=4.71e-10 mjsw=0.284 vjsw=0.637 bv=13.5 ibv=1e-9 tnom=27
+* Each half of xm1 and xm2 sits in its own drawn well of 40 um x 20 um. The wells' junctions to the
+* substrate are in ota_wells.spice, instanced beside every ota, because the extractor has no n-well
+* diode and a model of our own here could not be matched against the layout.
 
 * FIRST-STAGE LOADS
 xm3 o1n ibias_cm vss vss sg13_lv_nmos w=8u l=12u ng=8 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; 8 units, 3.4 uA, gm/ID 10 and 96 um2 so its flicker stays near half of the pair's
@@ -75,11 +70,4 @@ xm18 cmfb nb ncm vdd sg13_lv_pmos w=8u l=2u ng=4 ad=2.72p as=2.72p pd=16.68u ps=
 xm20 cmfb ibias_cm vss vss sg13_lv_nmos w=2u l=12u ng=2 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xm19 cmfb cmfb vss vss sg13_lv_nmos w=1.2u l=5u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u ; matches xm3c
 
-* ROUTE LOAD
-c1n o1n vss 5f
-c1p o1p vss 5f
-cop outp vss 10f
-con outn vss 10f
-cwp inp vss 10f
-cwn inn vss 10f
 .ends ota
