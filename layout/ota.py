@@ -47,10 +47,12 @@ class Drawing:
 
     def via_stack(self, x, y, low, high):
         names = ["m1", "m2", "m3", "m4", "m5"]
-        for level in range(names.index(low), names.index(high)):
+        first, last = names.index(low), names.index(high)
+        for level in range(first, last):
             self.square(f"v{level + 1}", x, y, VIA)
-            self.square(names[level], x, y, 0.29)
-            self.square(names[level + 1], x, y, 0.29)
+        for level in range(first, last + 1):
+            # Inner pads stand alone, so they are sized for the minimum metal area.
+            self.square(names[level], x, y, 0.29 if level in (first, last) else 0.4)
 
     def pin(self, net, x, y):
         self.via_stack(x, y, "m1", "m2")
@@ -119,7 +121,7 @@ def tie(drawing, x1, y1, x2, y2, p_type):
         drawing.box("psd", x1 - 0.1, y1 - 0.1, x2 + 0.1, y2 + 0.1)
     horizontal = x2 - x1 >= y2 - y1
     length = (x2 - x1) if horizontal else (y2 - y1)
-    for i in range(int((length - 0.3) / 0.5) + 1):
+    for i in range(int((length - 0.46) / 0.5) + 1):
         along = 0.23 + i * 0.5
         if horizontal:
             drawing.square("cont", x1 + along, (y1 + y2) / 2, 0.16)
@@ -352,7 +354,7 @@ def draw(path):
             d.box("m3", x_min - 0.15, ty - 0.15, riser_x[net] + 0.15, ty + 0.15)
             d.square("v3", riser_x[net], ty, VIA)
         low = min(ends[net]) - 0.15
-        high = max(ends[net]) + 0.15
+        high = max(max(ends[net]) + 0.15, low + 1.0)
         if net == "vss":
             low = ring + 0.15
             d.via_stack(riser_x[net], ring + 0.3, "m1", "m4")
@@ -363,8 +365,8 @@ def draw(path):
         if net not in riser_x:
             raise RuntimeError(f"net {net} has no riser")
         x, y = riser_x[net], max(ends[net])
-        d.box("m4pin", x - 0.15, y - 0.3, x + 0.15, y)
-        d.top.shapes(d.index["m4text"]).insert(pya.Text(net, pya.Trans(pya.Point(round(x * UM), round((y - 0.15) * UM)))))
+        d.box("m4pin", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+        d.top.shapes(d.index["m4text"]).insert(pya.Text(net, pya.Trans(pya.Point(round(x * UM), round(y * UM)))))
 
     # SUBSTRATE RING
     width = cap_x + 30.0
