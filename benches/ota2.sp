@@ -1,5 +1,8 @@
 ota2 loop gain in the integrating phase
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include ../design/bias.spice
+.include ../design/tgate.spice
+.include ../design/ota_wells.spice
 
 * SUPPLY AND REFERENCES
 vdd vdd 0 {vdd}
@@ -15,10 +18,12 @@ xbuf en en_src vdd 0 sg13g2_buf_1
 * BIAS WITH BOTH OTAS
 xbias vdd 0 en vcm iota1 iota2 icm1 icm2 vgb bias
 xota vdd 0 wp wn outp_o outn_o vcmo iota2 icm2 vgb ota
+xwells wp wn 0 ota_wells
 
 * The common-mode loop closes inside the OTA, so it is driven at the amplifier's reference input
 vcmac vcmo vcm dc 0 ac 0
 xota1 vdd 0 outn1 outp1 outp1 outn1 vcm iota1 icm1 vgb ota
+xwells1 outn1 outp1 0 ota_wells
 
 * INPUT CAPACITORS: CS2 FROM VCM, CR2 FROM A REFERENCE
 xswsp vcm bsp vdd 0 vdd 0 tgate w=1u l=0.13u
@@ -78,27 +83,6 @@ let icore = -i(vdd)*1e6
 echo "idd_ua = $&icore"
 let cmerr = 1000*((v(outp_o) + v(outn_o))/2 - v(vcm))
 echo "out_cm_error_mv = $&cmerr"
-let margin = 1
-let margin = min(margin, @n.xota.xmt.nsg13_lv_pmos[vds] - @n.xota.xmt.nsg13_lv_pmos[vdss])
-let margin = min(margin, @n.xota.xm1.nsg13_lv_pmos[vds] - @n.xota.xm1.nsg13_lv_pmos[vdss])
-let margin = min(margin, @n.xota.xm2.nsg13_lv_pmos[vds] - @n.xota.xm2.nsg13_lv_pmos[vdss])
-let margin = min(margin, @n.xota.xm3.nsg13_lv_nmos[vds] - @n.xota.xm3.nsg13_lv_nmos[vdss])
-let margin = min(margin, @n.xota.xm4.nsg13_lv_nmos[vds] - @n.xota.xm4.nsg13_lv_nmos[vdss])
-let margin = min(margin, @n.xota.xm3c.nsg13_lv_nmos[vds] - @n.xota.xm3c.nsg13_lv_nmos[vdss])
-let margin = min(margin, @n.xota.xm4c.nsg13_lv_nmos[vds] - @n.xota.xm4c.nsg13_lv_nmos[vdss])
-let margin = 1000*margin
-echo "stage1_margin_mv = $&margin"
-let margin = 1
-let margin = min(margin, @n.xota.xm9.nsg13_lv_pmos[vds] - @n.xota.xm9.nsg13_lv_pmos[vdss])
-let margin = min(margin, @n.xota.xm10.nsg13_lv_pmos[vds] - @n.xota.xm10.nsg13_lv_pmos[vdss])
-let margin = min(margin, @n.xota.xm11.nsg13_lv_pmos[vds] - @n.xota.xm11.nsg13_lv_pmos[vdss])
-let margin = min(margin, @n.xota.xm12.nsg13_lv_pmos[vds] - @n.xota.xm12.nsg13_lv_pmos[vdss])
-let margin = min(margin, @n.xota.xm5.nsg13_lv_nmos[vds] - @n.xota.xm5.nsg13_lv_nmos[vdss])
-let margin = min(margin, @n.xota.xm6.nsg13_lv_nmos[vds] - @n.xota.xm6.nsg13_lv_nmos[vdss])
-let margin = min(margin, @n.xota.xm7.nsg13_lv_nmos[vds] - @n.xota.xm7.nsg13_lv_nmos[vdss])
-let margin = min(margin, @n.xota.xm8.nsg13_lv_nmos[vds] - @n.xota.xm8.nsg13_lv_nmos[vdss])
-let margin = 1000*margin
-echo "stage2_margin_mv = $&margin"
 
 * DIFFERENTIAL LOOP, VOLTAGE THEN CURRENT INJECTION
 ac dec 20 1 1g

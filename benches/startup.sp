@@ -1,5 +1,6 @@
 startup of the bias after a slow supply ramp and after enable
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include ../design/ota_wells.spice
 
 * Two copies run side by side: copy a sees a 1 ms supply ramp with enable tied to the supply, copy b
 * a full supply with enable high from 5 us to 900 us.
@@ -19,7 +20,9 @@ vi2a iota2ao iota2a 0
 vc1a icm1a icm1ao 0
 vc2a icm2a icm2ao 0
 xota1a vdda 0 outn1a outp1a outp1a outn1a vcma iota1ao icm1ao vgba ota
+xwells1a outn1a outp1a 0 ota_wells
 xota2a vdda 0 outn2a outp2a outp2a outn2a vcma iota2ao icm2ao vgba ota
+xwells2a outn2a outp2a 0 ota_wells
 cl1pa outp1a 0 1p
 cl1na outn1a 0 1p
 cl2pa outp2a 0 1p
@@ -34,7 +37,9 @@ vi2b iota2bo iota2b 0
 vc1b icm1b icm1bo 0
 vc2b icm2b icm2bo 0
 xota1b vddb 0 outn1b outp1b outp1b outn1b vcmb iota1bo icm1bo vgbb ota
+xwells1b outn1b outp1b 0 ota_wells
 xota2b vddb 0 outn2b outp2b outp2b outn2b vcmb iota2bo icm2bo vgbb ota
+xwells2b outn2b outp2b 0 ota_wells
 cl1pb outp1b 0 1p
 cl1nb outn1b 0 1p
 cl2pb outp2b 0 1p

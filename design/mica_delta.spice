@@ -1,5 +1,6 @@
 * mica-delta top level
 .include cmim_arrays.spice
+.include ota_wells.spice
 
 .subckt mica_delta vdd vss inp inn vcm refp refn clk enable rst_n bit ready
 
@@ -43,6 +44,7 @@ xcs1n t1n b1n cmim_x8
 xci1p s1n o1p cmim_x32
 xci1n s1p o1n cmim_x32
 xota1 vdd vss s1p s1n o1p o1n vcm iota1 icm1 vgb ota
+xwells1 s1p s1n vss ota_wells
 
 * SECOND INTEGRATOR
 xs2_op o1p b2p p1 p1b vdd vss tgate w=1u l=0.13u
@@ -66,6 +68,7 @@ xcr2n t2n c2n cmim_x1
 xci2p s2n o2p cmim_x4
 xci2n s2p o2n cmim_x4
 xota2 vdd vss s2p s2n o2p o2n vcm iota2 icm2 vgb ota
+xwells2 s2p s2n vss ota_wells
 
 * RESET
 * Both shorts keep each side's common-mode charge, so the summing nodes are also tied to vcm

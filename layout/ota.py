@@ -3,7 +3,7 @@ import os
 import pya
 
 UM = 1000
-TRACK_PITCH = 0.8
+TRACK_PITCH = 0.6
 WIRE = 0.3
 VIA = 0.19
 DEVICE_GAP = 3.0
@@ -28,6 +28,7 @@ class Drawing:
         self.pins = []          # (net, x, y) where an M2 riser leaves a device
         self.tracks = {}        # net -> [(y, x_min)] of M3 tracks
         self.plates = []        # (net, layer, y) strap ends waiting for a riser
+        self.shields = []       # (y, x_min) of vss M3 tracks between signal tracks
 
     def box(self, layer, x1, y1, x2, y2):
         self.top.shapes(self.index[layer]).insert(pya.Box(
@@ -136,17 +137,22 @@ def tie(drawing, x1, y1, x2, y2, p_type):
 # ROWS AND CHANNELS
 def channel(drawing, bottom):
     """M3 tracks above a row, one a net, each fed by M2 from its pins."""
+    # Every track has a vss track on each side, because tracks run in parallel for up to
+    # 400 um and the coupling between cms, cmfb and bo cost the common-mode loop 45 degrees.
     nets = sorted({net for net, _, _ in drawing.pins})
-    track_y = {net: bottom + 0.6 + i * TRACK_PITCH for i, net in enumerate(nets)}
+    track_y = {net: bottom + 0.6 + (2 * i + 1) * TRACK_PITCH for i, net in enumerate(nets)}
     for net, x, y in drawing.pins:
         ty = track_y[net]
         drawing.box("m2", x - 0.15, y - 0.15, x + 0.15, ty + 0.15)
         drawing.square("v2", x, ty, VIA)
-    for net in nets:
-        x_min = min(x for n, x, _ in drawing.pins if n == net)
-        drawing.tracks.setdefault(net, []).append((track_y[net], x_min))
+    starts = {net: min(x for n, x, _ in drawing.pins if n == net) for net in nets}
+    for i, net in enumerate(nets):
+        drawing.tracks.setdefault(net, []).append((track_y[net], starts[net]))
+    for i in range(len(nets) + 1):
+        beside = [starts[net] for net in nets[max(i - 1, 0):i + 1]]
+        drawing.shields.append((bottom + 0.6 + 2 * i * TRACK_PITCH, min(beside)))
     drawing.pins = []
-    return bottom + 0.6 + len(nets) * TRACK_PITCH + 0.4
+    return bottom + 0.6 + 2 * len(nets) * TRACK_PITCH + 0.4
 
 
 def nmos_row(drawing, ring_left, x, y, devices):
@@ -323,12 +329,14 @@ def draw(path):
 
     # RISERS
     nets = sorted(d.tracks)
+    # Each riser runs between two vss lines on Metal4.
     riser_left = max(widths) + 4.0
-    riser_x = {net: riser_left + i * 1.0 for i, net in enumerate(nets)}
+    riser_x = {net: riser_left + 0.6 + i * 1.2 for i, net in enumerate(nets)}
+    shield_x = [riser_left + i * 1.2 for i in range(len(nets) + 1)]
 
     # CAPACITORS
     # Stacked about the gate filter capacitor so each p-side one mirrors its n-side twin.
-    cap_x = riser_left + len(nets) * 1.0 + 4.0
+    cap_x = shield_x[-1] + 4.0
     cy = 6.0
     cy = capacitor(d, cap_x, cy, 25.8, "zp", "outp") + 3.0
     cy = capacitor(d, cap_x + 2.9, cy, 20.0, "outp", "cms") + 3.0
@@ -356,9 +364,11 @@ def draw(path):
         low = min(ends[net]) - 0.15
         high = max(max(ends[net]) + 0.15, low + 1.0)
         if net == "vss":
-            low = ring + 0.15
-            d.via_stack(riser_x[net], ring + 0.3, "m1", "m4")
+            high = height + 2.15
         d.box("m4", riser_x[net] - 0.15, low, riser_x[net] + 0.15, high)
+    for ty, x_min in d.shields:
+        d.box("m3", x_min - 0.15, ty - 0.15, shield_x[-1] + 0.15, ty + 0.15)
+        d.square("v3", shield_x[-1], ty, VIA)
 
     # LABELS
     for net in PORTS + PROBES:
@@ -377,6 +387,11 @@ def draw(path):
         tie(d, x, ring + 0.05, x + 0.5, height + 0.25, True)
     for y in (ring + 0.3, height):
         d.box("m1", ring, y - 0.15, width, y + 0.15)
+
+    for x in shield_x:
+        d.box("m4", x - 0.15, ring + 0.15, x + 0.15, height - 0.6)
+        d.via_stack(x, ring + 0.3, "m1", "m4")
+    d.via_stack(riser_x["vss"], height, "m1", "m4")
 
     d.layout.write(path)
 
