@@ -3,7 +3,7 @@ import os
 import pya
 
 UM = 1000
-TRACK_PITCH = 0.6
+TRACK_PITCH = 1.0
 WIRE = 0.3
 VIA = 0.19
 DEVICE_GAP = 3.0
@@ -12,7 +12,7 @@ LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
     "m1": (8, 0), "v1": (19, 0), "m2": (10, 0), "v2": (29, 0), "m3": (30, 0),
     "v3": (49, 0), "m4": (50, 0), "v4": (66, 0), "m5": (67, 0), "tv1": (125, 0),
-    "tm1": (126, 0), "m4pin": (50, 2), "m4text": (50, 25),
+    "tm1": (126, 0), "m3pin": (30, 2), "m3text": (30, 25), "m4pin": (50, 2), "m4text": (50, 25),
 }
 
 PORTS = ["vdd", "vss", "inp", "inn", "outp", "outn", "vcm", "ibias", "ibias_cm", "vgb"]
@@ -26,9 +26,9 @@ class Drawing:
         self.top = self.layout.create_cell(name)
         self.index = {key: self.layout.layer(*pair) for key, pair in LAYERS.items()}
         self.pins = []          # (net, x, y) where an M2 riser leaves a device
-        self.tracks = {}        # net -> [(y, x_min)] of M3 tracks
+        self.tracks = {}        # net -> [y, x_min, x_max] of M3 tracks
         self.plates = []        # (net, layer, y) strap ends waiting for a riser
-        self.shields = []       # (y, x_min) of vss M3 tracks between signal tracks
+        self.pin_x = {}         # net -> x of every pin, for placing its riser
 
     def box(self, layer, x1, y1, x2, y2):
         self.top.shapes(self.index[layer]).insert(pya.Box(
@@ -137,22 +137,18 @@ def tie(drawing, x1, y1, x2, y2, p_type):
 # ROWS AND CHANNELS
 def channel(drawing, bottom):
     """M3 tracks above a row, one a net, each fed by M2 from its pins."""
-    # Every track has a vss track on each side, because tracks run in parallel for up to
-    # 400 um and the coupling between cms, cmfb and bo cost the common-mode loop 45 degrees.
     nets = sorted({net for net, _, _ in drawing.pins})
-    track_y = {net: bottom + 0.6 + (2 * i + 1) * TRACK_PITCH for i, net in enumerate(nets)}
+    track_y = {net: bottom + 0.6 + i * TRACK_PITCH for i, net in enumerate(nets)}
     for net, x, y in drawing.pins:
         ty = track_y[net]
         drawing.box("m2", x - 0.15, y - 0.15, x + 0.15, ty + 0.15)
         drawing.square("v2", x, ty, VIA)
-    starts = {net: min(x for n, x, _ in drawing.pins if n == net) for net in nets}
-    for i, net in enumerate(nets):
-        drawing.tracks.setdefault(net, []).append((track_y[net], starts[net]))
-    for i in range(len(nets) + 1):
-        beside = [starts[net] for net in nets[max(i - 1, 0):i + 1]]
-        drawing.shields.append((bottom + 0.6 + 2 * i * TRACK_PITCH, min(beside)))
+        drawing.pin_x.setdefault(net, []).append(x)
+    for net in nets:
+        xs = [x for n, x, _ in drawing.pins if n == net]
+        drawing.tracks.setdefault(net, []).append([track_y[net], min(xs), max(xs)])
     drawing.pins = []
-    return bottom + 0.6 + 2 * len(nets) * TRACK_PITCH + 0.4
+    return bottom + 0.6 + len(nets) * TRACK_PITCH + 0.4
 
 
 def nmos_row(drawing, ring_left, x, y, devices):
@@ -247,6 +243,26 @@ def draw(path):
     widths.append(nmos_row(d, ring, left, y, small))
     y = channel(d, y + 2.6) + 2.0
 
+    # common-mode amplifier loads, beside the NMOS half of the amplifier to keep na, nb and cmfb short
+    pmos = "sg13_lv_pmos"
+    loads_cm = [
+        lambda x, y: dummy(d, pmos, x, y, 2.0, 2.0),
+        lambda x, y: mos(d, pmos, x, y, 2.0, 2.0, 2, "cmfb", "nb", "ncm"),
+        lambda x, y: mos(d, pmos, x, y, 2.0, 2.0, 2, "na", "na", "ncm"),
+        lambda x, y: mos(d, pmos, x, y, 2.0, 2.0, 2, "nb", "nb", "ncm"),
+        lambda x, y: mos(d, pmos, x, y, 2.0, 2.0, 2, "cmfb", "nb", "ncm"),
+        lambda x, y: dummy(d, pmos, x, y, 2.0, 2.0),
+    ]
+    widths.append(pmos_row(d, left + 2.0, y, 2.0, loads_cm))
+    y = channel(d, y + 2.6) + 4.0
+
+    # common-mode amplifier header
+    header = [lambda x, y: dummy(d, pmos, x, y, 0.5, 8.0)]
+    for _ in range(4):
+        header.append(lambda x, y: mos(d, pmos, x, y, 0.5, 8.0, 8, "ncm", "ibias", "vdd"))
+    header.append(lambda x, y: dummy(d, pmos, x, y, 0.5, 8.0))
+    widths.append(pmos_row(d, left + 2.0, y, 0.5, header))
+    y = channel(d, y + 1.1) + 4.0
     # second-stage NMOS, mirrored about the row's centre
     second = [
         lambda x, y: dummy(d, nmos, x, y, 5.0, 1.0),
@@ -266,14 +282,6 @@ def draw(path):
     widths.append(x)
     y = channel(d, y + 1.6) + 2.0
 
-    # sense resistors either side of the gate filter resistor
-    x = left + 7.0
-    _, _, x, top = resistor(d, "rhigh", x, y + 68.3, ["outp", "cms"], 2, w="0.5u", l="67u", b="9")
-    _, _, x, _ = resistor(d, "rhigh", x + 10.0, y + 35.3, ["ibias", "bo"], 2, w="0.5u", l="34u", b="9")
-    _, _, x, _ = resistor(d, "rhigh", x + 17.0, y + 68.3, ["cms", "outn"], 2, w="0.5u", l="67u", b="9")
-    widths.append(x)
-    y = channel(d, top + 0.3) + 3.0
-
     # input pair, ABBA across four floating wells, dummy wells at the ends
     x = left
     x = dummy_well(d, x, y) + 3.0
@@ -283,15 +291,10 @@ def draw(path):
     widths.append(x)
     y = channel(d, y + 20.0) + 4.0
 
-    # second-stage PMOS and the common-mode amplifier loads
-    pmos = "sg13_lv_pmos"
+    # second-stage PMOS, mirrored
     upper = [
         lambda x, y: dummy(d, pmos, x, y, 5.0, 0.5),
         lambda x, y: mos(d, pmos, x, y, 5.0, 0.5, 24, "outp", "bo", "s9p"),
-        lambda x, y: mos(d, pmos, x, y, 2.0, 2.0, 2, "cmfb", "nb", "ncm"),
-        lambda x, y: mos(d, pmos, x, y, 2.0, 2.0, 2, "na", "na", "ncm"),
-        lambda x, y: mos(d, pmos, x, y, 2.0, 2.0, 2, "nb", "nb", "ncm"),
-        lambda x, y: mos(d, pmos, x, y, 2.0, 2.0, 2, "cmfb", "nb", "ncm"),
         lambda x, y: mos(d, pmos, x, y, 5.0, 0.5, 24, "outn", "bo", "s9n"),
         lambda x, y: dummy(d, pmos, x, y, 5.0, 0.5),
     ]
@@ -318,25 +321,19 @@ def draw(path):
     widths.append(pmos_row(d, left + 2.0, y, 0.5, tail))
     y = channel(d, y + 1.1) + 4.0
 
-    # common-mode amplifier header
-    header = [lambda x, y: dummy(d, pmos, x, y, 0.5, 8.0)]
-    for _ in range(4):
-        header.append(lambda x, y: mos(d, pmos, x, y, 0.5, 8.0, 8, "ncm", "ibias", "vdd"))
-    header.append(lambda x, y: dummy(d, pmos, x, y, 0.5, 8.0))
-    widths.append(pmos_row(d, left + 2.0, y, 0.5, header))
-    y = channel(d, y + 1.1) + 2.0
-    height = y
+    # sense resistors either side of the gate filter resistor
+    x = left + 7.0
+    _, _, x, top = resistor(d, "rhigh", x, y + 68.3, ["outp", "cms"], 2, w="0.5u", l="67u", b="9")
+    _, _, x, _ = resistor(d, "rhigh", x + 10.0, y + 35.3, ["ibias", "bo"], 2, w="0.5u", l="34u", b="9")
+    _, _, x, _ = resistor(d, "rhigh", x + 17.0, y + 68.3, ["cms", "outn"], 2, w="0.5u", l="67u", b="9")
+    widths.append(x)
+    y = channel(d, top + 0.3) + 2.0
 
-    # RISERS
-    nets = sorted(d.tracks)
-    # Each riser runs between two vss lines on Metal4.
-    riser_left = max(widths) + 4.0
-    riser_x = {net: riser_left + 0.6 + i * 1.2 for i, net in enumerate(nets)}
-    shield_x = [riser_left + i * 1.2 for i in range(len(nets) + 1)]
+    height = y
 
     # CAPACITORS
     # Stacked about the gate filter capacitor so each p-side one mirrors its n-side twin.
-    cap_x = shield_x[-1] + 4.0
+    cap_x = max(widths) + 6.0
     cy = 6.0
     cy = capacitor(d, cap_x, cy, 25.8, "zp", "outp") + 3.0
     cy = capacitor(d, cap_x + 2.9, cy, 20.0, "outp", "cms") + 3.0
@@ -345,10 +342,24 @@ def draw(path):
     cy = capacitor(d, cap_x, cy, 25.8, "zn", "outn") + 3.0
     height = max(height, cy)
 
-    ends = {net: [y for y, _ in d.tracks[net]] for net in nets}
+    # RISERS
+    # A net met in more than one channel, or at a capacitor, gets one Metal4 riser near the
+    # median of its pins, so tracks stay no longer than their pins' spread.
+    riser_x = {}
+    plated = {net for net, _, _, _ in d.plates}
+    for net in sorted(d.tracks):
+        if len(d.tracks[net]) < 2 and net not in plated and net != "vss":
+            continue
+        xs = sorted(d.pin_x[net])
+        x = round(xs[len(xs) // 2], 1)
+        while any(abs(x - other) < 1.0 for other in riser_x.values()):
+            x += 1.0
+        riser_x[net] = x
+
+    ends = {net: [track[0] for track in d.tracks[net]] for net in riser_x}
     for net, layer, py, px in d.plates:
         rx = riser_x[net]
-        ends.setdefault(net, []).append(py)
+        ends[net].append(py)
         if layer == "m5":
             d.box("m5", rx - 0.3, py - 0.15, px + 0.6, py + 0.15)
             d.via_stack(rx, py, "m4", "m5")
@@ -357,26 +368,30 @@ def draw(path):
             d.square("tv1", rx, py, 0.42)
             d.square("m5", rx, py, 0.64)
             d.via_stack(rx, py, "m4", "m5")
-    for net in nets:
-        for ty, x_min in d.tracks[net]:
-            d.box("m3", x_min - 0.15, ty - 0.15, riser_x[net] + 0.15, ty + 0.15)
-            d.square("v3", riser_x[net], ty, VIA)
+    for net, tracks in d.tracks.items():
+        for ty, x_min, x_max in tracks:
+            if net in riser_x:
+                x_min, x_max = min(x_min, riser_x[net]), max(x_max, riser_x[net])
+                d.square("v3", riser_x[net], ty, VIA)
+                d.square("m4", riser_x[net], ty, 0.3)
+            d.box("m3", x_min - 0.15, ty - 0.15, max(x_max, x_min + 0.5) + 0.15, ty + 0.15)
+    for net, x in riser_x.items():
         low = min(ends[net]) - 0.15
         high = max(max(ends[net]) + 0.15, low + 1.0)
         if net == "vss":
             high = height + 2.15
-        d.box("m4", riser_x[net] - 0.15, low, riser_x[net] + 0.15, high)
-    for ty, x_min in d.shields:
-        d.box("m3", x_min - 0.15, ty - 0.15, shield_x[-1] + 0.15, ty + 0.15)
-        d.square("v3", shield_x[-1], ty, VIA)
+        d.box("m4", x - 0.15, low, x + 0.15, high)
 
     # LABELS
     for net in PORTS + PROBES:
-        if net not in riser_x:
-            raise RuntimeError(f"net {net} has no riser")
-        x, y = riser_x[net], max(ends[net])
-        d.box("m4pin", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
-        d.top.shapes(d.index["m4text"]).insert(pya.Text(net, pya.Trans(pya.Point(round(x * UM), round(y * UM)))))
+        if net in riser_x:
+            layer, x, y = "m4", riser_x[net], max(ends[net])
+        elif net in d.tracks:
+            layer, (y, x, _) = "m3", d.tracks[net][0]
+        else:
+            raise RuntimeError(f"net {net} is drawn nowhere")
+        d.box(layer + "pin", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+        d.top.shapes(d.index[layer + "text"]).insert(pya.Text(net, pya.Trans(pya.Point(round(x * UM), round(y * UM)))))
 
     # SUBSTRATE RING
     width = cap_x + 30.0
@@ -387,10 +402,6 @@ def draw(path):
         tie(d, x, ring + 0.05, x + 0.5, height + 0.25, True)
     for y in (ring + 0.3, height):
         d.box("m1", ring, y - 0.15, width, y + 0.15)
-
-    for x in shield_x:
-        d.box("m4", x - 0.15, ring + 0.15, x + 0.15, height - 0.6)
-        d.via_stack(x, ring + 0.3, "m1", "m4")
     d.via_stack(riser_x["vss"], height, "m1", "m4")
 
     d.layout.write(path)
