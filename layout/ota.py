@@ -7,6 +7,7 @@ TRACK_PITCH = 1.0
 WIRE = 0.3
 VIA = 0.19
 DEVICE_GAP = 3.0
+RISER_SPACING = 4.0      # at 1 um the cms and outp risers coupled 8.5 fF, at 4 um 2.4 fF
 
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
@@ -352,8 +353,8 @@ def draw(path):
             continue
         xs = sorted(d.pin_x[net])
         x = round(xs[len(xs) // 2], 1)
-        while any(abs(x - other) < 1.0 for other in riser_x.values()):
-            x += 1.0
+        while any(abs(x - other) < RISER_SPACING for other in riser_x.values()):
+            x += RISER_SPACING
         riser_x[net] = x
 
     ends = {net: [track[0] for track in d.tracks[net]] for net in riser_x}
