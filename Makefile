@@ -5,7 +5,7 @@ KIT := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 CONFIG := signoff/mica_delta.toml
 BUILD := build/rtl
 
-.PHONY: all setup rtl layout test test-python test-rtl typical signoff sizing clean
+.PHONY: all setup rtl layout layout-rules test test-python test-rtl typical signoff sizing clean
 
 all: setup rtl design/cmim_arrays.spice layout
 
@@ -52,6 +52,10 @@ build/ota.gds: layout/ota.py
 
 layout: build/ota.gds
 
+# LU.b and the wide-line spacing, measured apart from the kit's deck
+layout-rules: build/ota.gds
+	$(PYTHON) -m layout.rules $< --cell ota
+
 # TESTS
 $(BUILD)/sequencer_tb.vvp: rtl/sequencer.sv tests/rtl/sequencer_tb.sv $(BUILD)/kit_cells.v
 	iverilog -g2012 -o $@ $^ $(KIT)/verilog/sg13g2_udp.v
@@ -63,7 +67,7 @@ test-rtl: $(BUILD)/sequencer_tb.vvp
 test-python: setup
 	$(PYTHON) -m pytest -q tests sizing
 
-test: all test-rtl test-python
+test: all test-rtl test-python layout-rules
 
 # RUNS
 typical: all

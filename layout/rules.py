@@ -10,7 +10,7 @@ PSD = (14, 0)
 NWELL = (31, 0)
 
 TIE_DISTANCE = 20.0     # LU.b
-CIRCLE_POINTS = 64
+CIRCLE_POINTS = 256     # the inscribed polygon falls 1.5 nm short of 20 um
 
 # layer, (gds layer, datatype), wider than, space, parallel run above (um)
 WIDE_RULES = [
@@ -101,32 +101,26 @@ def tie_distance(layout, cell, limit=TIE_DISTANCE):
 
 
 # WIDE-LINE SPACING
-def on_region(area, edge):
-    middle = edge.bbox().center()
-    probe = kdb.Region(kdb.Box(middle.x - 1, middle.y - 1, middle.x + 1, middle.y + 1))
-    return not probe.interacting(area).is_empty()
-
-
 def wide_spacing(layout, cell):
     """Every space beside a wide line that is under its rule, as (rule, space um, box)."""
     dbu = layout.dbu
-    found = []
+    found = set()
     for rule, _, pair, wider, space, run in WIDE_RULES:
         metal = region(layout, cell, pair)
         if metal.is_empty():
             continue
-        half = round(wider / dbu / 2) + 1
-        wide = metal.sized(-half).sized(half) & metal
+
+        # An opening by half the width keeps exactly the parts wider than it.
+        half = round(wider / dbu / 2)
+        wide = metal.sized(-half).sized(half)
         if wide.is_empty():
             continue
-        near = metal.space_check(round(space / dbu), False, kdb.Metrics.Projection, None,
-                                 round(run / dbu) + 1, None)
-        touch = wide.sized(1)
-        for pair_found in near.each():
-            if not any(on_region(touch, edge) for edge in (pair_found.first, pair_found.second)):
-                continue
-            found.append((rule, pair_found.distance() * dbu, pair_found.bbox()))
-    return found
+
+        near = metal.separation_check(wide, round(space / dbu), False, kdb.Metrics.Projection, None,
+                                      round(run / dbu) + 1, None)
+        for edges in near.each():
+            found.add((rule, round(edges.distance() * dbu, 6), edges.bbox()))
+    return sorted(found, key=lambda item: (item[1], item[0], item[2].left, item[2].bottom))
 
 
 def main(argv=None):

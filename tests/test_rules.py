@@ -6,7 +6,7 @@ import pytest
 from layout import rules
 
 ACTIV, PSD, NWELL = (1, 0), (14, 0), (31, 0)
-METAL1, METAL2, METAL3, TOPMETAL2 = (8, 0), (10, 0), (30, 0), (134, 0)
+METAL1, METAL2, METAL3, METAL5, TOPMETAL2 = (8, 0), (10, 0), (30, 0), (67, 0), (134, 0)
 
 
 def layout_with(boxes):
@@ -29,12 +29,16 @@ def nplus(x, y):
 
 
 # LATCH-UP
-@pytest.mark.parametrize("gap, passes", [(18.9, True), (19.9, False), (20.5, False)])
-def test_tie_distance_against_the_limit(gap, passes):
-    # The far corner of the N+ box lies gap + 1 um from the tie's near edge.
-    layout, cell = layout_with(tie(0, 0) + nplus(1 + gap, 0))
+@pytest.mark.parametrize("reach, passes", [(19.995, True), (20.005, False)])
+@pytest.mark.parametrize("side", ["right", "left"])
+@pytest.mark.parametrize("tie_first", [True, False])
+def test_tie_distance_just_inside_and_outside_the_limit(reach, passes, side, tie_first):
+    # The tie spans x = 0 to 1 and the N+ box is 1 um wide, its far edge reach um from the tie.
+    area = nplus(reach, 0) if side == "right" else nplus(-reach, 0)
+    boxes = tie(0, 0) + area if tie_first else area + tie(0, 0)
+    layout, cell = layout_with(boxes)
     distance, beyond = rules.tie_distance(layout, cell)
-    assert distance == pytest.approx(gap + 1, abs=0.05)
+    assert distance == pytest.approx(reach, abs=0.011)
     assert (beyond == []) is passes
 
 
@@ -66,37 +70,56 @@ def test_nplus_in_a_well_and_p_taps_in_a_well_do_not_count():
 
 
 # WIDE-LINE SPACING
-def two_lines(layer, width, space, run, other_width=0.2):
+GRID = 0.005
+
+# layer, wider than, space, parallel run above, narrow line width, rule (um)
+LIMITS = [
+    (METAL1, 0.30, 0.22, 1.0, 0.16, "M1.e"),
+    (METAL2, 0.39, 0.24, 1.0, 0.20, "M2.e"),
+    (METAL5, 0.39, 0.24, 1.0, 0.20, "M5.e"),
+    (METAL1, 10.0, 0.60, 10.0, 0.16, "M1.f"),
+    (METAL3, 10.0, 0.60, 10.0, 0.20, "M3.f"),
+    (TOPMETAL2, 5.0, 5.0, 50.0, 2.0, "TM2.bR"),
+]
+
+
+def two_lines(layer, width, space, run, other_width, wide_on_top=False):
+    """A wide line and a narrow one of equal length run, space apart."""
+    if wide_on_top:
+        return [(layer, 0, 0, run, other_width), (layer, 0, other_width + space, run, other_width + space + width)]
     return [(layer, 0, 0, run, width), (layer, 0, width + space, run, width + space + other_width)]
 
 
-@pytest.mark.parametrize("layer, width, space, run, rule", [
-    (METAL1, 0.40, 0.20, 2.0, "M1.e"),
-    (METAL2, 0.40, 0.22, 2.0, "M2.e"),
-    (METAL3, 10.5, 0.50, 12.0, "M3.f"),
-    (TOPMETAL2, 6.0, 4.0, 60.0, "TM2.bR"),
-])
-def test_space_beside_a_wide_line_fails(layer, width, space, run, rule):
-    layout, cell = layout_with(two_lines(layer, width, space, run, other_width=2.0 if layer == TOPMETAL2 else 0.2))
+@pytest.mark.parametrize("layer, wider, space, run, other, rule", LIMITS)
+@pytest.mark.parametrize("wide_on_top", [False, True])
+def test_space_just_under_the_limit_fails(layer, wider, space, run, other, rule, wide_on_top):
+    boxes = two_lines(layer, wider + GRID, space - GRID, run + GRID, other, wide_on_top)
+    for order in (boxes, boxes[::-1]):
+        layout, cell = layout_with(order)
+        found = rules.wide_spacing(layout, cell)
+        assert {name for name, _, _ in found} == {rule}
+        assert min(value for _, value, _ in found) == pytest.approx(space - GRID, abs=0.0005)
+
+
+@pytest.mark.parametrize("layer, wider, space, run, other, rule", LIMITS)
+@pytest.mark.parametrize("at_limit", ["width", "space", "run"])
+@pytest.mark.parametrize("wide_on_top", [False, True])
+def test_each_value_at_its_limit_passes(layer, wider, space, run, other, rule, at_limit, wide_on_top):
+    width = wider if at_limit == "width" else wider + GRID
+    gap = space if at_limit == "space" else space - GRID
+    length = run if at_limit == "run" else run + GRID
+    boxes = two_lines(layer, width, gap, length, other, wide_on_top)
+    for order in (boxes, boxes[::-1]):
+        layout, cell = layout_with(order)
+        assert rules.wide_spacing(layout, cell) == []
+
+
+def test_wide_part_of_a_line_counts():
+    # A 0.2 um Metal2 line widened to 0.5 um over 2 um, 0.22 um from a neighbour along that part.
+    boxes = [(METAL2, 0, 0, 10, 0.2), (METAL2, 4, 0, 6, 0.5), (METAL2, 0, 0.72, 10, 0.92)]
+    layout, cell = layout_with(boxes)
     found = rules.wide_spacing(layout, cell)
-    assert rule in {name for name, _, _ in found}
-    assert min(space_found for name, space_found, _ in found if name == rule) == pytest.approx(space, abs=0.002)
-
-
-@pytest.mark.parametrize("layer, width, space, run", [
-    (METAL1, 0.40, 0.23, 2.0),      # space met
-    (METAL1, 0.30, 0.20, 2.0),      # not wider than 0.3 um
-    (METAL1, 0.40, 0.20, 0.9),      # run under 1 um
-    (METAL2, 0.39, 0.22, 2.0),      # not wider than 0.39 um
-    (METAL2, 0.40, 0.25, 2.0),
-    (METAL3, 10.5, 0.65, 12.0),
-    (METAL3, 10.5, 0.50, 9.0),      # run under 10 um, and 0.5 um meets 0.24 um
-    (TOPMETAL2, 6.0, 5.1, 60.0),
-    (TOPMETAL2, 6.0, 4.0, 40.0),    # run under 50 um
-])
-def test_space_beside_a_wide_line_passes(layer, width, space, run):
-    layout, cell = layout_with(two_lines(layer, width, space, run, other_width=2.0 if layer == TOPMETAL2 else 0.2))
-    assert rules.wide_spacing(layout, cell) == []
+    assert [(name, round(value, 3)) for name, value, _ in found] == [("M2.e", 0.22)]
 
 
 def test_closest_pair_reported_in_either_order():
