@@ -3,6 +3,7 @@ ota2 loop gain in the integrating phase
 .include ../design/bias.spice
 .include ../design/tgate.spice
 .include ../design/ota_wells.spice
+.include ota_margins.spice
 
 * SUPPLY AND REFERENCES
 vdd vdd 0 {vdd}
@@ -19,6 +20,12 @@ xbuf en en_src vdd 0 sg13g2_buf_1
 xbias vdd 0 en vcm iota1 iota2 icm1 icm2 vgb bias
 xota vdd 0 wp wn outp_o outn_o vcmo iota2 icm2 vgb ota
 xwells wp wn 0 ota_wells
+
+* SATURATION MARGINS
+* Replicas on the ota's node voltages give vds and vdss by device name, which the extracted
+* ota, whose devices are renumbered fingers, cannot.
+xmargins vdd 0 wp wn outp_o outn_o iota2 icm2 vgb xota.tail xota.o1n xota.o1p xota.cmfb
++ xota.s5p xota.s5n xota.s9p xota.s9n xota.bo ota_margins
 
 * The common-mode loop closes inside the OTA, so it is driven at the amplifier's reference input
 vcmac vcmo vcm dc 0 ac 0
@@ -83,6 +90,27 @@ let icore = -i(vdd)*1e6
 echo "idd_ua = $&icore"
 let cmerr = 1000*((v(outp_o) + v(outn_o))/2 - v(vcm))
 echo "out_cm_error_mv = $&cmerr"
+let margin = 1
+let margin = min(margin, @n.xmargins.xmt.nsg13_lv_pmos[vds] - @n.xmargins.xmt.nsg13_lv_pmos[vdss])
+let margin = min(margin, @n.xmargins.xm1.nsg13_lv_pmos[vds] - @n.xmargins.xm1.nsg13_lv_pmos[vdss])
+let margin = min(margin, @n.xmargins.xm2.nsg13_lv_pmos[vds] - @n.xmargins.xm2.nsg13_lv_pmos[vdss])
+let margin = min(margin, @n.xmargins.xm3.nsg13_lv_nmos[vds] - @n.xmargins.xm3.nsg13_lv_nmos[vdss])
+let margin = min(margin, @n.xmargins.xm4.nsg13_lv_nmos[vds] - @n.xmargins.xm4.nsg13_lv_nmos[vdss])
+let margin = min(margin, @n.xmargins.xm3c.nsg13_lv_nmos[vds] - @n.xmargins.xm3c.nsg13_lv_nmos[vdss])
+let margin = min(margin, @n.xmargins.xm4c.nsg13_lv_nmos[vds] - @n.xmargins.xm4c.nsg13_lv_nmos[vdss])
+let margin = 1000*margin
+echo "stage1_margin_mv = $&margin"
+let margin = 1
+let margin = min(margin, @n.xmargins.xm9.nsg13_lv_pmos[vds] - @n.xmargins.xm9.nsg13_lv_pmos[vdss])
+let margin = min(margin, @n.xmargins.xm10.nsg13_lv_pmos[vds] - @n.xmargins.xm10.nsg13_lv_pmos[vdss])
+let margin = min(margin, @n.xmargins.xm11.nsg13_lv_pmos[vds] - @n.xmargins.xm11.nsg13_lv_pmos[vdss])
+let margin = min(margin, @n.xmargins.xm12.nsg13_lv_pmos[vds] - @n.xmargins.xm12.nsg13_lv_pmos[vdss])
+let margin = min(margin, @n.xmargins.xm5.nsg13_lv_nmos[vds] - @n.xmargins.xm5.nsg13_lv_nmos[vdss])
+let margin = min(margin, @n.xmargins.xm6.nsg13_lv_nmos[vds] - @n.xmargins.xm6.nsg13_lv_nmos[vdss])
+let margin = min(margin, @n.xmargins.xm7.nsg13_lv_nmos[vds] - @n.xmargins.xm7.nsg13_lv_nmos[vdss])
+let margin = min(margin, @n.xmargins.xm8.nsg13_lv_nmos[vds] - @n.xmargins.xm8.nsg13_lv_nmos[vdss])
+let margin = 1000*margin
+echo "stage2_margin_mv = $&margin"
 
 * DIFFERENTIAL LOOP, VOLTAGE THEN CURRENT INJECTION
 ac dec 20 1 1g
