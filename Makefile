@@ -5,7 +5,7 @@ KIT := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 CONFIG := signoff/mica_delta.toml
 BUILD := build/rtl
 
-.PHONY: all setup rtl layout layout-rules test test-python test-rtl typical signoff sizing clean
+.PHONY: all setup rtl layout layout-rules layout-plot test test-python test-rtl typical signoff sizing clean
 
 all: setup rtl design/cmim_arrays.spice layout
 
@@ -55,6 +55,9 @@ layout: build/ota.gds
 # LU.b and the wide-line spacing, measured apart from the kit's deck
 layout-rules: build/ota.gds
 	$(PYTHON) -m layout.rules $< --cell ota
+
+layout-plot: build/ota.gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot.py -rd gds=$< -rd out=doc/ota_layout.png
 
 # TESTS
 $(BUILD)/sequencer_tb.vvp: rtl/sequencer.sv tests/rtl/sequencer_tb.sv $(BUILD)/kit_cells.v
