@@ -1,11 +1,12 @@
 # mica-delta build, tests and sign-off
 
 PYTHON ?= python3
+JOBS ?= 2
 KIT := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 CONFIG := signoff/mica_delta.toml
 BUILD := build/rtl
 
-.PHONY: all setup rtl layout layout-rules layout-plot test test-python test-rtl typical signoff sizing clean
+.PHONY: all setup rtl layout layout-rules layout-plot test test-python test-rtl typical signoff crossings sizing clean
 
 all: setup rtl design/cmim_arrays.spice layout
 
@@ -79,6 +80,10 @@ typical: all
 
 signoff: all
 	signoff run $(CONFIG)
+
+# Outside CI: each block's shortest bench at corners beyond the locked three
+crossings: all
+	$(PYTHON) crossings/run.py --jobs $(JOBS)
 
 sizing:
 	$(PYTHON) sizing/gmid.py
