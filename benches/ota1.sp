@@ -32,6 +32,10 @@ vcmac vcmo vcm dc 0 ac 0
 xota2 vdd 0 outn2 outp2 outp2 outn2 vcm iota2 icm2 vgb ota
 xwells2 outn2 outp2 0 ota_wells
 
+* Gmin and source stepping failed at ss_cold with the drawn ota and left the outputs near a
+* rail, so the operating point search starts them at the common-mode reference.
+.nodeset v(outp_o)=0.6 v(outn_o)=0.6 v(outp2)=0.6 v(outn2)=0.6
+
 * SAMPLING CAPACITORS, BOTTOM PLATES ON THE REFERENCES
 xswrp refp bp vdd 0 vdd 0 tgate w=2u l=0.13u
 xswrn refn bn vdd 0 vdd 0 tgate w=2u l=0.13u

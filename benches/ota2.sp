@@ -32,6 +32,10 @@ vcmac vcmo vcm dc 0 ac 0
 xota1 vdd 0 outn1 outp1 outp1 outn1 vcm iota1 icm1 vgb ota
 xwells1 outn1 outp1 0 ota_wells
 
+* Gmin and source stepping failed at ss_cold with the drawn ota and left the outputs near a
+* rail, so the operating point search starts them at the common-mode reference.
+.nodeset v(outp_o)=0.6 v(outn_o)=0.6 v(outp1)=0.6 v(outn1)=0.6
+
 * INPUT CAPACITORS: CS2 FROM VCM, CR2 FROM A REFERENCE
 xswsp vcm bsp vdd 0 vdd 0 tgate w=1u l=0.13u
 xswsn vcm bsn vdd 0 vdd 0 tgate w=1u l=0.13u

@@ -175,10 +175,9 @@ def pmos_row(drawing, x, y, height, devices):
 
 
 def pair_well(drawing, x, y, drain, bulk):
-    """One 40 um x 20 um floating well: 15 fingers of the input pair in three rows, tied to its input."""
+    """One 40 um x 20 um floating well: five 15 um fingers of the input pair, tied to its input."""
     drawing.box("nwell", x, y, x + 40.0, y + 20.0)
-    for k in range(3):
-        mos(drawing, "sg13_lv_pmos", x + 4.5, y + 1.0 + k * 6.4, 5.0, 5.0, 5, drain, "vgb", "tail")
+    mos(drawing, "sg13_lv_pmos", x + 4.5, y + 1.0, 15.0, 5.0, 5, drain, "vgb", "tail")
     # Ties on both sides keep every finger within 20 um of one (LU.a).
     for tx in (x + 0.6, x + 38.9):
         tie(drawing, tx, y + 1.0, tx + 0.5, y + 19.0, False)
@@ -188,7 +187,7 @@ def pair_well(drawing, x, y, drain, bulk):
 
 def dummy_well(drawing, x, y):
     drawing.box("nwell", x, y, x + 14.0, y + 20.0)
-    dummy(drawing, "sg13_lv_pmos", x + 4.5, y + 7.5, 5.0, 5.0)
+    dummy(drawing, "sg13_lv_pmos", x + 4.5, y + 1.0, 15.0, 5.0)
     tie_strip(drawing, x + 1.0, x + 2.2, y + 1.5, False)
     drawing.pin("vdd", x + 1.6, y + 1.5)
     return x + 14.0
@@ -211,13 +210,13 @@ def draw(path):
 
     # NMOS loads, interdigitated with end dummies
     nmos = "sg13_lv_nmos"
-    load = [lambda x, y: dummy(d, nmos, x, y, 1.0, 12.0, 2)]
+    load = [lambda x, y: dummy(d, nmos, x, y, 2.0, 12.0)]
     for name in "ABBAABBA":
         drain = "o1n" if name == "A" else "o1p"
-        load.append(lambda x, y, drain=drain: mos(d, nmos, x, y, 1.0, 12.0, 2, drain, "ibias_cm", "vss"))
-    load.append(lambda x, y: dummy(d, nmos, x, y, 1.0, 12.0, 2))
+        load.append(lambda x, y, drain=drain: mos(d, nmos, x, y, 2.0, 12.0, 1, drain, "ibias_cm", "vss"))
+    load.append(lambda x, y: dummy(d, nmos, x, y, 2.0, 12.0))
     widths = [nmos_row(d, ring, left, y, load)]
-    y = channel(d, y + 1.6) + 2.0
+    y = channel(d, y + 2.6) + 2.0
 
     # ibias_cm mirror: xm15, xm20 around the diode xmnb
     units = {"15": ("ncs", "vss"), "20": ("cmfb", "vss"), "nb": ("ibias_cm", "vss")}
@@ -247,34 +246,34 @@ def draw(path):
     # common-mode amplifier loads, beside the NMOS half of the amplifier to keep na, nb and cmfb short
     pmos = "sg13_lv_pmos"
     loads_cm = [
-        lambda x, y: dummy(d, pmos, x, y, 2.0, 2.0),
-        lambda x, y: mos(d, pmos, x, y, 2.0, 2.0, 2, "cmfb", "nb", "ncm"),
-        lambda x, y: mos(d, pmos, x, y, 2.0, 2.0, 2, "na", "na", "ncm"),
-        lambda x, y: mos(d, pmos, x, y, 2.0, 2.0, 2, "nb", "nb", "ncm"),
-        lambda x, y: mos(d, pmos, x, y, 2.0, 2.0, 2, "cmfb", "nb", "ncm"),
-        lambda x, y: dummy(d, pmos, x, y, 2.0, 2.0),
+        lambda x, y: dummy(d, pmos, x, y, 4.0, 2.0),
+        lambda x, y: mos(d, pmos, x, y, 4.0, 2.0, 1, "cmfb", "nb", "ncm"),
+        lambda x, y: mos(d, pmos, x, y, 4.0, 2.0, 1, "na", "na", "ncm"),
+        lambda x, y: mos(d, pmos, x, y, 4.0, 2.0, 1, "nb", "nb", "ncm"),
+        lambda x, y: mos(d, pmos, x, y, 4.0, 2.0, 1, "cmfb", "nb", "ncm"),
+        lambda x, y: dummy(d, pmos, x, y, 4.0, 2.0),
     ]
-    widths.append(pmos_row(d, left + 2.0, y, 2.0, loads_cm))
-    y = channel(d, y + 2.6) + 4.0
+    widths.append(pmos_row(d, left + 2.0, y, 4.0, loads_cm))
+    y = channel(d, y + 4.6) + 4.0
 
     # common-mode amplifier header
-    header = [lambda x, y: dummy(d, pmos, x, y, 0.5, 8.0)]
+    header = [lambda x, y: dummy(d, pmos, x, y, 1.0, 8.0)]
     for _ in range(4):
-        header.append(lambda x, y: mos(d, pmos, x, y, 0.5, 8.0, 8, "ncm", "ibias", "vdd"))
-    header.append(lambda x, y: dummy(d, pmos, x, y, 0.5, 8.0))
-    widths.append(pmos_row(d, left + 2.0, y, 0.5, header))
-    y = channel(d, y + 1.1) + 4.0
+        header.append(lambda x, y: mos(d, pmos, x, y, 1.0, 8.0, 4, "ncm", "ibias", "vdd"))
+    header.append(lambda x, y: dummy(d, pmos, x, y, 1.0, 8.0))
+    widths.append(pmos_row(d, left + 2.0, y, 1.0, header))
+    y = channel(d, y + 1.6) + 4.0
     # second-stage NMOS, mirrored about the row's centre
     second = [
-        lambda x, y: dummy(d, nmos, x, y, 5.0, 1.0),
-        lambda x, y: mos(d, nmos, x, y, 5.0, 1.0, 32, "outp", "o1n", "s5p"),
+        lambda x, y: dummy(d, nmos, x, y, 16.0, 1.0),
+        lambda x, y: mos(d, nmos, x, y, 16.0, 1.0, 10, "outp", "o1n", "s5p"),
         lambda x, y: mos(d, nmos, x, y, 1.5, 1.0, 1, "s5p", "o1n", "vss"),
         lambda x, y: mos(d, nmos, x, y, 1.5, 1.0, 1, "s5n", "o1p", "vss"),
-        lambda x, y: mos(d, nmos, x, y, 5.0, 1.0, 32, "outn", "o1p", "s5n"),
-        lambda x, y: dummy(d, nmos, x, y, 5.0, 1.0),
+        lambda x, y: mos(d, nmos, x, y, 16.0, 1.0, 10, "outn", "o1p", "s5n"),
+        lambda x, y: dummy(d, nmos, x, y, 16.0, 1.0),
     ]
     widths.append(nmos_row(d, ring, left, y, second))
-    y = channel(d, y + 5.6) + 2.0
+    y = channel(d, y + 16.6) + 2.0
 
     # Miller resistors, mirrored
     x = left
@@ -294,33 +293,33 @@ def draw(path):
 
     # second-stage PMOS, mirrored
     upper = [
-        lambda x, y: dummy(d, pmos, x, y, 5.0, 0.5),
-        lambda x, y: mos(d, pmos, x, y, 5.0, 0.5, 24, "outp", "bo", "s9p"),
-        lambda x, y: mos(d, pmos, x, y, 5.0, 0.5, 24, "outn", "bo", "s9n"),
-        lambda x, y: dummy(d, pmos, x, y, 5.0, 0.5),
+        lambda x, y: dummy(d, pmos, x, y, 15.0, 0.5),
+        lambda x, y: mos(d, pmos, x, y, 15.0, 0.5, 8, "outp", "bo", "s9p"),
+        lambda x, y: mos(d, pmos, x, y, 15.0, 0.5, 8, "outn", "bo", "s9n"),
+        lambda x, y: dummy(d, pmos, x, y, 15.0, 0.5),
     ]
-    widths.append(pmos_row(d, left + 2.0, y, 5.0, upper))
-    y = channel(d, y + 5.6) + 4.0
+    widths.append(pmos_row(d, left + 2.0, y, 15.0, upper))
+    y = channel(d, y + 15.6) + 4.0
 
     # second-stage current sources, interdigitated
-    sources = [lambda x, y: dummy(d, pmos, x, y, 0.5, 8.0)]
+    sources = [lambda x, y: dummy(d, pmos, x, y, 1.0, 8.0)]
     for name in "ABBAABBA":
         drain = "s9p" if name == "A" else "s9n"
-        sources.append(lambda x, y, drain=drain: mos(d, pmos, x, y, 0.5, 8.0, 4, drain, "bo", "vdd"))
-    sources.append(lambda x, y: dummy(d, pmos, x, y, 0.5, 8.0))
-    widths.append(pmos_row(d, left + 2.0, y, 0.5, sources))
-    y = channel(d, y + 1.1) + 4.0
+        sources.append(lambda x, y, drain=drain: mos(d, pmos, x, y, 1.0, 8.0, 2, drain, "bo", "vdd"))
+    sources.append(lambda x, y: dummy(d, pmos, x, y, 1.0, 8.0))
+    widths.append(pmos_row(d, left + 2.0, y, 1.0, sources))
+    y = channel(d, y + 1.6) + 4.0
 
     # tail around the bias diode
-    tail = [lambda x, y: dummy(d, pmos, x, y, 0.5, 8.0)]
+    tail = [lambda x, y: dummy(d, pmos, x, y, 1.0, 8.0)]
     for name in "TTTBTTT":
         if name == "T":
-            tail.append(lambda x, y: mos(d, pmos, x, y, 0.5, 8.0, 6, "tail", "ibias", "vdd"))
+            tail.append(lambda x, y: mos(d, pmos, x, y, 1.0, 8.0, 3, "tail", "ibias", "vdd"))
         else:
-            tail.append(lambda x, y: mos(d, pmos, x, y, 0.5, 8.0, 2, "ibias", "ibias", "vdd"))
-    tail.append(lambda x, y: dummy(d, pmos, x, y, 0.5, 8.0))
-    widths.append(pmos_row(d, left + 2.0, y, 0.5, tail))
-    y = channel(d, y + 1.1) + 4.0
+            tail.append(lambda x, y: mos(d, pmos, x, y, 1.0, 8.0, 1, "ibias", "ibias", "vdd"))
+    tail.append(lambda x, y: dummy(d, pmos, x, y, 1.0, 8.0))
+    widths.append(pmos_row(d, left + 2.0, y, 1.0, tail))
+    y = channel(d, y + 1.6) + 4.0
 
     # sense resistors either side of the gate filter resistor
     x = left + 7.0
