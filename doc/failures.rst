@@ -125,6 +125,18 @@ OTA and bias
 - **Loop-gain bench resonated.** The bench-only inductor that gives the summing nodes a DC
   path resonated with Ci1 near 80 Hz. Fix: a larger element and crossings taken at the last
   unity crossing.
+- **The drawn ota made every whole-circuit run several times slower.** Magic extracts each
+  finger as its own transistor, and the first drawing had 0.5 um fingers on the l = 8 um
+  current sources and 5 um fingers elsewhere: 336 transistors an OTA against 29 in the
+  schematic, more than the rest of the modulator together. A 133-clock dc run at reltol 1e-3
+  went from 142 s to 517 s (not on an idle machine, so the ratio is rough). Fix: 15 and 16 um
+  fingers in the pair and the output stage, 1 um units for every l = 8 um current source as
+  for the bias diode, so their ratios stay exact; 155 transistors an OTA.
+- **ota1 and ota2 operating point lost at ss_cold with the wide fingers.** Gmin and source
+  stepping failed and left the outputs near a rail (stage-1 output 0.09 V, common-mode error
+  450 mV), although either half of the finger change alone converged. Fix: both benches start
+  the search with the OTA outputs at vcm (.nodeset); ota1 then gives 63.6 dB and 73 deg at
+  ss_cold, as before.
 
 Comparator and clock generator
 ------------------------------
