@@ -107,6 +107,10 @@ let icore = -i(vdd)*1e6
 echo "idd_ua = $&icore"
 let cmerr = 1000*((v(outp_o) + v(outn_o))/2 - v(vcm))
 echo "out_cm_error_mv = $&cmerr"
+* The DC feedback drives the wells to the difference that zeroes the output, within 1/gain,
+* which is the input-referred offset.
+let offset = 1000*(v(wp) - v(wn))
+echo "offset_mv = $&offset"
 let margin = 1
 let margin = min(margin, @n.xmargins.xmt.nsg13_lv_pmos[vds] - @n.xmargins.xmt.nsg13_lv_pmos[vdss])
 let margin = min(margin, @n.xmargins.xm1.nsg13_lv_pmos[vds] - @n.xmargins.xm1.nsg13_lv_pmos[vdss])

@@ -1,6 +1,7 @@
 wake: bias and OTA branch currents and output common modes 20 us after enable, from a long sleep
 .include harness.spice
 .include sequencer_cells.spice
+.include ota_branches.spice
 
 .param t_enable=5u
 
@@ -13,6 +14,14 @@ vrst rst_n_src 0 {vdd}
 * near vcm, which is the worst start for the well junction.
 .ic v(xdut.s1p)=0.6 v(xdut.s1n)=0.6 v(xdut.s2p)=0.6 v(xdut.s2n)=0.6
 .ic v(xdut.o1p)={vdd} v(xdut.o1n)={vdd} v(xdut.o2p)={vdd} v(xdut.o2n)={vdd}
+
+* OTA BRANCH REPLICAS
+* The extracted ota's devices are renumbered fingers, so its branch currents are read from
+* replicas on its node voltages.
+xbranches1 vdd 0 xdut.iota1 xdut.icm1 xdut.xota1.tail xdut.xota1.o1n xdut.xota1.o1p xdut.xota1.cmfb
++ xdut.xota1.s9p xdut.xota1.s9n xdut.xota1.bo xdut.xota1.ncm xdut.xota1.ncs ota_branches
+xbranches2 vdd 0 xdut.iota2 xdut.icm2 xdut.xota2.tail xdut.xota2.o1n xdut.xota2.o1p xdut.xota2.cmfb
++ xdut.xota2.s9p xdut.xota2.s9n xdut.xota2.bo xdut.xota2.ncm xdut.xota2.ncs ota_branches
 
 * BIAS RESISTOR COPY
 * Design value of every bias current at a corner: 450 nA x (T/300.15 K) x (R27/R), with R this
@@ -32,10 +41,10 @@ save i(vrsi) v(tk)
 save v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.s1p) v(xdut.s1n) v(xdut.xota1.tail)
 save @n.xdut.xbias.xmo1.nsg13_lv_nmos[ids] @n.xdut.xbias.xmo2.nsg13_lv_nmos[ids]
 save @n.xdut.xbias.xmo3.nsg13_lv_pmos[ids] @n.xdut.xbias.xmo4.nsg13_lv_pmos[ids]
-save @n.xdut.xota1.xmt.nsg13_lv_pmos[ids] @n.xdut.xota1.xm9.nsg13_lv_pmos[ids] @n.xdut.xota1.xm10.nsg13_lv_pmos[ids] @n.xdut.xota1.xmh.nsg13_lv_pmos[ids]
-save @n.xdut.xota1.xm15.nsg13_lv_nmos[ids] @n.xdut.xota1.xm3c.nsg13_lv_nmos[ids] @n.xdut.xota1.xm4c.nsg13_lv_nmos[ids]
-save @n.xdut.xota2.xmt.nsg13_lv_pmos[ids] @n.xdut.xota2.xm9.nsg13_lv_pmos[ids] @n.xdut.xota2.xm10.nsg13_lv_pmos[ids] @n.xdut.xota2.xmh.nsg13_lv_pmos[ids]
-save @n.xdut.xota2.xm15.nsg13_lv_nmos[ids] @n.xdut.xota2.xm3c.nsg13_lv_nmos[ids] @n.xdut.xota2.xm4c.nsg13_lv_nmos[ids]
+save @n.xbranches1.xmt.nsg13_lv_pmos[ids] @n.xbranches1.xm9.nsg13_lv_pmos[ids] @n.xbranches1.xm10.nsg13_lv_pmos[ids] @n.xbranches1.xmh.nsg13_lv_pmos[ids]
+save @n.xbranches1.xm15.nsg13_lv_nmos[ids] @n.xbranches1.xm3c.nsg13_lv_nmos[ids] @n.xbranches1.xm4c.nsg13_lv_nmos[ids]
+save @n.xbranches2.xmt.nsg13_lv_pmos[ids] @n.xbranches2.xm9.nsg13_lv_pmos[ids] @n.xbranches2.xm10.nsg13_lv_pmos[ids] @n.xbranches2.xmh.nsg13_lv_pmos[ids]
+save @n.xbranches2.xm15.nsg13_lv_nmos[ids] @n.xbranches2.xm3c.nsg13_lv_nmos[ids] @n.xbranches2.xm4c.nsg13_lv_nmos[ids]
 tran 10n 165u 0 100n
 
 let cm1 = (v(xdut.o1p)+v(xdut.o1n))/2
@@ -47,11 +56,14 @@ let well_n = v(xdut.xota1.tail)-v(xdut.s1n)
 * Each current is read at exactly 20 us after enable and again 35 clocks later, at the same
 * phase of the clock, as its final value. The bias cell's output mirrors and the OTAs' own
 * tail, second-stage and common-mode branches are read, so a slow node inside an OTA shows.
+* The first reading falls in the integrator reset and the second in phase 1 of conversion.
 let t_wake = 25u
 let t_final = 25u + 35*3.90625u
 let settle_pct = 0
 let currents_dead = 0
-foreach vector @n.xdut.xbias.xmo1.nsg13_lv_nmos[ids] @n.xdut.xbias.xmo2.nsg13_lv_nmos[ids] @n.xdut.xbias.xmo3.nsg13_lv_pmos[ids] @n.xdut.xbias.xmo4.nsg13_lv_pmos[ids] @n.xdut.xota1.xmt.nsg13_lv_pmos[ids] @n.xdut.xota1.xm9.nsg13_lv_pmos[ids] @n.xdut.xota1.xm10.nsg13_lv_pmos[ids] @n.xdut.xota1.xmh.nsg13_lv_pmos[ids] @n.xdut.xota1.xm15.nsg13_lv_nmos[ids] @n.xdut.xota1.xm3c.nsg13_lv_nmos[ids] @n.xdut.xota1.xm4c.nsg13_lv_nmos[ids] @n.xdut.xota2.xmt.nsg13_lv_pmos[ids] @n.xdut.xota2.xm9.nsg13_lv_pmos[ids] @n.xdut.xota2.xm10.nsg13_lv_pmos[ids] @n.xdut.xota2.xmh.nsg13_lv_pmos[ids] @n.xdut.xota2.xm15.nsg13_lv_nmos[ids] @n.xdut.xota2.xm3c.nsg13_lv_nmos[ids] @n.xdut.xota2.xm4c.nsg13_lv_nmos[ids]
+foreach vector @n.xdut.xbias.xmo1.nsg13_lv_nmos[ids] @n.xdut.xbias.xmo2.nsg13_lv_nmos[ids] @n.xdut.xbias.xmo3.nsg13_lv_pmos[ids] @n.xdut.xbias.xmo4.nsg13_lv_pmos[ids] @n.xbranches1.xmt.nsg13_lv_pmos[ids] @n.xbranches1.xm9.nsg13_lv_pmos[ids] @n.xbranches1.xm10.nsg13_lv_pmos[ids] @n.xbranches1.xmh.nsg13_lv_pmos[ids] @n.xbranches1.xm15.nsg13_lv_nmos[ids] @n.xbranches1.xm3c.nsg13_lv_nmos[ids] @n.xbranches1.xm4c.nsg13_lv_nmos[ids] @n.xbranches2.xmt.nsg13_lv_pmos[ids] @n.xbranches2.xm9.nsg13_lv_pmos[ids] @n.xbranches2.xm10.nsg13_lv_pmos[ids] @n.xbranches2.xmh.nsg13_lv_pmos[ids] @n.xbranches2.xm15.nsg13_lv_nmos[ids] @n.xbranches2.xm3c.nsg13_lv_nmos[ids] @n.xbranches2.xm4c.nsg13_lv_nmos[ids]
+  * A vector that does not exist would leave the previous branch here, so it is cleared first.
+  let branch = 0*time
   let branch = abs($vector)
   let i_wake = -1
   let i_final = -1

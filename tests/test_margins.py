@@ -25,3 +25,11 @@ def test_replicas_have_the_sizes_of_the_ota():
     assert len(replicas) == 15
     for name, size in replicas.items():
         assert ota[name] == size, name
+
+
+def test_branch_replicas_have_the_sizes_of_the_ota():
+    ota = devices("design/ota.spice", "ota")
+    replicas = devices("benches/ota_branches.spice", "ota_branches")
+    assert sorted(replicas) == ["xm10", "xm15", "xm3c", "xm4c", "xm9", "xmh", "xmt"]
+    for name, size in replicas.items():
+        assert ota[name] == size, name
