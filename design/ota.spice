@@ -36,12 +36,12 @@ xm11 outp bo s9p vdd sg13_lv_pmos w=120u l=0.5u ng=24 ad=40.8p as=40.8p pd=240.6
 xm10 s9n bo vdd vdd sg13_lv_pmos w=8u l=8u ng=16 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; as xm9
 xm12 outn bo s9n vdd sg13_lv_pmos w=120u l=0.5u ng=24 ad=40.8p as=40.8p pd=240.68u ps=240.68u ; as xm11
 
-* OUTPUT-STAGE GATE FILTER
-* The output PMOS gates take ibias through 1 MOhm with 1 pF to vdd. Tied straight to ibias, their
-* gate-drain capacitance moved the tail current with the output common mode and cost the
-* common-mode loop 30 degrees of phase margin.
-xrbo ibias bo vdd rhigh w=0.5u l=34u b=9
-xcbo bo vdd cap_cmim w=25.8u l=25.8u
+* OUTPUT-STAGE GATE RESISTOR
+* With the gate capacitance of xm9 to xm12 the resistor keeps the outputs' kick on bo off the
+* tail's gate above a few hundred kHz, which is worth 2.7 degrees of common-mode phase margin at
+* ff_hot. With 1 MOhm and 1 pF more, bo took 5 us to recover from the outputs' fall after
+* enable and its charging current pulled ibias, so the branch currents missed wake_bias.
+xrbo ibias bo vdd rhigh w=0.5u l=34u b=1 ; 200 kOhm
 
 * MILLER COMPENSATION
 xrzp o1n zp vss rppd w=0.5u l=160u b=0 ; 83 kOhm, four times 1/gm of the second stage, puts the zero in the left half plane

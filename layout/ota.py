@@ -322,10 +322,10 @@ def draw(path):
     widths.append(pmos_row(d, left + 2.0, y, 0.5, tail))
     y = channel(d, y + 1.1) + 4.0
 
-    # sense resistors either side of the gate filter resistor
+    # sense resistors either side of the gate resistor
     x = left + 7.0
     _, _, x, top = resistor(d, "rhigh", x, y + 68.3, ["outp", "cms"], 2, w="0.5u", l="67u", b="9")
-    _, _, x, _ = resistor(d, "rhigh", x + 10.0, y + 35.3, ["ibias", "bo"], 2, w="0.5u", l="34u", b="9")
+    _, _, x, _ = resistor(d, "rhigh", x + 10.0, y + 35.3, ["ibias", "bo"], 2, w="0.5u", l="34u", b="1")
     _, _, x, _ = resistor(d, "rhigh", x + 17.0, y + 68.3, ["cms", "outn"], 2, w="0.5u", l="67u", b="9")
     widths.append(x)
     y = channel(d, top + 0.3) + 2.0
@@ -333,12 +333,11 @@ def draw(path):
     height = y
 
     # CAPACITORS
-    # Stacked about the gate filter capacitor so each p-side one mirrors its n-side twin.
+    # Stacked so that each p-side one mirrors its n-side twin.
     cap_x = max(widths) + 6.0
     cy = 6.0
     cy = capacitor(d, cap_x, cy, 25.8, "zp", "outp") + 3.0
     cy = capacitor(d, cap_x + 2.9, cy, 20.0, "outp", "cms") + 3.0
-    cy = capacitor(d, cap_x, cy, 25.8, "bo", "vdd") + 3.0
     cy = capacitor(d, cap_x + 2.9, cy, 20.0, "outn", "cms") + 3.0
     cy = capacitor(d, cap_x, cy, 25.8, "zn", "outn") + 3.0
     height = max(height, cy)
