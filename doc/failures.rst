@@ -96,6 +96,36 @@ Loop and whole circuit
 OTA and bias
 ------------
 
+- **OTA branch currents 14 % from final 20 us after enable (wake_bias, limit 2 %).** The wake
+  bench at ss_cold (schematic) printed 14.1 %: the common-mode share of the loads (xm3c, xm4c)
+  14 %, the second-stage sources (xm9, xm10) 10 %, the tail 2 %, the amplifier header 2.7 % and
+  the bias cell's mirrors 0.08 %. A probe run of the same bench that saved bo, ibias, the
+  outputs and the reset showed the cause. bo starts at vdd and reached the second stage's
+  threshold only through 1 MOhm and about 5 pF (the 1 pF filter capacitor and the gates), so
+  the second stage conducted only 10 to 15 us after enable. The outputs then fell from vdd to
+  vcm and kicked bo 20 mV low through the gate-drain capacitance of xm11 and xm12, and bo
+  recovered with a time constant of 4.8 us. Its charging current through the resistor was drawn
+  from ibias and moved the tail by 2 %, which the load's common-mode share, the difference of
+  the tail and the fixed loads, turned into 14 %. The reset state was not a cause: the readings
+  taken in reset (25 to 35 us) ran exponentially towards the value read in conversion. Fix: the
+  gate resistor is 200 kOhm and the capacitor is gone. The same bench then gave 0.25 % at
+  ss_cold, the rest of it the difference between one side's current in reset and in conversion.
+  ota1's common-mode phase margin fell from 65.0 to 64.3 degrees at ff_hot on the schematic. On
+  the extracted layout the old capacitor on bo gave the common-mode loop gain a second unity
+  crossing at 8 to 10 MHz (tt and ff_hot), while the new ota has one crossing at 1.0 to 1.5 MHz
+  with 59.8 degrees at ff_hot, 63.3 at tt and 65.2 at ss_cold. wake_well_junction rose from
+  0.045 to 0.124 V at ss_cold (schematic, limit 0.3 V). Its cause was not traced.
+- **Wake bench read every OTA current as the bias cell's last one on the extracted ota.** The
+  bench read the OTA branches by device name, and the extracted ota's devices are renumbered
+  fingers. Each missing vector left the previous one in place, so every OTA branch repeated
+  the reading of the bias cell's last mirror (0.29 uA) and could have passed. Fix: the OTA
+  branches are read from replicas on the ota's node voltages (``benches/ota_branches.spice``),
+  and the vector is cleared before each reading, so a missing one reads zero and prints nan.
+- **Wake bench on the extracted ota stopped at ss_cold, still open.** With the configuration's
+  integration settings the run stopped with 'timestep too small' at a clock edge, at 39.06 us
+  naming OTA1's well diode dwp1 with the old gate filter, and at 50.78 us naming vcm with the
+  new gate resistor. The schematic run at the same corner runs through. The figure on the
+  extracted ota waits for the integration settings, as in the timestep notes above.
 
 - **Wells forward-biased when waking from a long sleep.** With the clock stopped in phi2 the
   summing nodes had no path to vcm, and the floating outputs leak towards vdd. On enable the
