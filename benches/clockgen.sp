@@ -37,7 +37,8 @@ cl12 p2nb 0 100f
 
 .control
 set num_threads=1
-tran 0.5n 85u 0 5n uic
+* The step limit is that of the whole-circuit runs, so the points a clock compare with theirs.
+tran 0.5n 85u 0 100n uic
 
 let tper = 3.90625e-6
 let tfirst = 0.5e-6
@@ -278,5 +279,13 @@ let idd = -iactive*1e6
 let leak = -ileak*1e9
 echo "idd_ua = $&idd"
 echo "leak_na = $&leak"
+
+* TIME POINTS A CLOCK
+let tfrom = tfirst + 2*tper
+let tto = tfrom + 4*tper
+let inside = (time ge tfrom) * (time lt tto)
+let points = mean(inside)*length(inside)/4
+echo "points_per_clock = $&points"
+rusage totalcputime totiter accept rejected
 .endc
 .end
