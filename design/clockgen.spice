@@ -56,7 +56,6 @@ xstart2 clk2 free2 start2 vdd vss clockgen_nand2
 xe1 start1 p1e vdd vss clockgen_inv wn=0.3u wp=0.6u  ; 3 ns edges into 100 fF at ff_hot, 5 ns at ss_cold
 xe1b p1e p1eb vdd vss clockgen_inv wn=0.3u wp=0.6u
 xramp1 p1e ramp1 vdd vss clockgen_inv wn=0.3u wp=0.15u lp=1u  ; weak pull-up sets the early lead
-xsnap1 ramp1 p1 vdd vdd sg13_lv_pmos w=0.15u l=0.25u ad=0.051p as=0.051p pd=0.98u ps=0.98u  ; minimum, loses to xramp1's NMOS
 xo1 start1 ramp1 p1 vdd vss clockgen_nand2 wn=0.6u wp=0.6u  ; stacked NMOS doubled to match the inverters
 xo1b p1 p1b vdd vss clockgen_inv wn=0.3u wp=0.6u
 
@@ -64,7 +63,6 @@ xo1b p1 p1b vdd vss clockgen_inv wn=0.3u wp=0.6u
 xe2 start2 p2e vdd vss clockgen_inv wn=0.3u wp=0.6u
 xe2b p2e p2eb vdd vss clockgen_inv wn=0.3u wp=0.6u
 xramp2 p2e ramp2 vdd vss clockgen_inv wn=0.3u wp=0.15u lp=1u
-xsnap2 ramp2 p2 vdd vdd sg13_lv_pmos w=0.15u l=0.25u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xo2 start2 ramp2 p2 vdd vss clockgen_nand2 wn=0.6u wp=0.6u
 xo2b p2 p2b vdd vss clockgen_inv wn=0.3u wp=0.6u
 
@@ -83,8 +81,6 @@ xfree2 p1 free2 vdd vss clockgen_inv wp=0.15u lp=0.25u  ; weak pull-up sets the 
 
 * DELAY CAPACITORS
 * Each delay is one MIM-loaded node that ramps while nothing else switches.
-* When a ramp node crosses, the late phase falls and its PMOS snaps the node
-* to vdd, so the late phase is not driven from a slow input for long.
 xcr1 ramp1 vss cap_cmim w=4.5u l=4.5u  ; 30 fF, early lead 3.7 ns at ff_hot
 xcr2 ramp2 vss cap_cmim w=4.5u l=4.5u
 xcf1 free1 vss cap_cmim w=6u l=6u  ; 54 fF, non-overlap 2.7 ns at ff_hot
