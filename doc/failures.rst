@@ -132,6 +132,22 @@ Comparator and clock generator
 - **Clock-generator leakage of 124 nA at ff_hot.** Long NMOS devices in the delay chain
   tunnel through the gate (about 3.8 nA/um2 when on) and leak more off than minimum ones.
   Fix: every NMOS at minimum length, PMOS at 0.25 um or longer.
+- **Fewer clock-generator steps, same CPU time.** A first cut of the shorter clock generator
+  drove every complement and steered phase from internal nodes in parallel (92 transistors
+  against 50). It took 14 % fewer time points a clock in the clockgen bench and 9 % fewer
+  Newton iterations in a 60 us whole-circuit run at tt, but the run took as long, because
+  every added transistor costs device evaluation at each iteration. It also leaked 14.3 nA at
+  ff_hot. Fix: the complements hang on the phase outputs, and only the steered phases take
+  p2's inputs (62 transistors, 11.0 nA).
+- **Long-PMOS delay chain glitched the idle steered phase.** A chain of inverters with 2.6
+  and 8.5 um PMOS and feedback devices, in place of the MIM delay nodes, put 22 mV on the
+  idle steered phase and leaked 16 nA at ff_hot for 8 % fewer time points. Not used.
+- **"Timestep too small" at a clock edge in the clockgen bench.** Run with the whole-circuit
+  settings (reltol 3e-5, trtol 7, chgtol 1e-13) in place of its own, two of about a dozen
+  sizings of the new clock generator stopped at a clock edge with the step cut to
+  1.25e-19 s, naming the bench's clock node. The cause is not known, and it looks like the
+  step-control fragility of design review V3. The sizing that landed ran through with those
+  settings at tt, ss_cold and ff_hot, and the bench's own settings are unchanged.
 - **Comparator hysteresis of a few mV.** The NAND latch loaded the two latch outputs with a
   gate capacitance that depends on the stored state. Fix: two-inverter buffers before the
   NAND latch.
