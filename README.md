@@ -63,10 +63,10 @@ reverse bias 0.031 to 0.053 V; the pair's in-band noise referred to the wells 7.
 
 Whole-circuit transients are far over the plan's budget of 0.3 CPU-s a clock (finding R8).
 In the CI run a 300-clock dc run took 690 to 830 s with eight runs sharing the eight cores,
-2.3 to 2.8 s a clock. About 200 steps a clock go to the clock generator's gates switching
-one after the other, at about 4 Newton iterations a step and about 1 ms of device evaluation
-an iteration for 276 PSP transistors. The integration settings that got the runs through
-without 'timestep too small', and the ones that did not, are in doc/failures.rst.
+2.3 to 2.8 s a clock. Most steps fall in the 30 ns after each clock edge, at about 5 Newton
+iterations a step and about 1 ms of device evaluation an iteration for the PSP transistors.
+The integration settings that got the runs through without 'timestep too small', and the
+ones that did not, are in doc/failures.rst.
 
 | bench | runs | time a run in the CI run |
 |---|---|---|
@@ -79,6 +79,32 @@ The CI run took 71 minutes (4,247 s for the whole of `.ci/run`) against CI's aim
 A whole tone would need about 85 minutes, so its run limit is now 45 minutes, which bounds a
 whole run at about 80 minutes; the run has not been repeated with that limit. Both stand in
 signoff/pending.
+
+The step stays between 0.1 and 0.3 ns while any clock-generator node moves, so the clock
+generator's cost follows how long its edges take to ripple through, not how fast each edge
+is. It now makes each phase from one start NAND, one MIM-loaded node for the early lead and
+one for the non-overlap, with the steered phases switching together with p2. The edges settle
+within 17 ns of the clock at tt (28 ns before). The table compares it with the previous clock
+generator, both on schematic runs of the clockgen bench (its own settings, 100 ns step limit,
+four clocks counted):
+
+| corner | non-overlap (ns) | early lead (ns) | time points a clock | power-down leakage (nA) |
+|---|---|---|---|---|
+| tt | 4.19 (3.71 before) | 5.15 (5.72) | 631 (753) | 0.32 (0.30) |
+| ss_cold | 7.44 (6.19) | 8.10 (9.82) | 644 (771) | 0.03 (0.03) |
+| ff_hot | 2.73 (2.60) | 3.71 (3.65) | 601 (721) | 10.99 (10.99) |
+
+The figures are the smaller of the two phase ends. The clockgen bench is not a configured
+bench, so these figures gate nothing. Its CPU time did not fall (13 to 17 s a run, either
+design, on a loaded machine), because the 62 transistors cost more evaluation an iteration
+than the 50 before and the bench holds little else.
+
+The whole circuit gains less than the clock generator alone. We ran the dc bench once with
+each clock generator at tt, vin = +0.25 V (ota extracted, the other blocks schematic, 300
+clocks, on a loaded machine). Both gave a density error of 0 % and no decision errors. The
+new one took 302 time points and 1,632 Newton iterations a clock against 336 and 1,806, and
+10.3 CPU-s a clock against 10.7. The load of other runs inflates the CPU figures, so only
+the ratio is meaningful.
 
 ## Blocks
 
