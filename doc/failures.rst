@@ -133,7 +133,7 @@ Comparator and clock generator
   tunnel through the gate (about 3.8 nA/um2 when on) and leak more off than minimum ones.
   Fix: every NMOS at minimum length, PMOS at 0.25 um or longer.
 - **Fewer clock-generator steps, same CPU time.** A first cut of the shorter clock generator
-  drove every complement and steered phase from internal nodes in parallel (92 transistors
+  drove every complement and steered phase from internal nodes in parallel (88 transistors
   against 50). It took 14 % fewer time points a clock in the clockgen bench and 9 % fewer
   Newton iterations in a 60 us whole-circuit run at tt, but the run took as long, because
   every added transistor costs device evaluation at each iteration. It also leaked 14.3 nA at
