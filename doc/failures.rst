@@ -67,6 +67,36 @@ Loop and whole circuit
   256 us, and the powerdown run at 113 us. Tighter settings cost run time that CI does not
   have, so the rows stand in signoff/pending until the cause behind the remaining failures
   is found.
+- **Integration settings chosen again, once the decision was sound.** The leak from reltol
+  5e-4 up was found while a bit could still flip or stay unresolved. With the comparator on
+  p1e and the drawn ota, 133-clock dc runs at tt, vin = +0.25 V (99 decisions after ready,
+  integrator states read 5 ns before each p1 and fitted as update = a * state + b * bit + c)
+  gave:
+
+  ==========================  ===============  ===================  =====================
+  settings                    decision errors  iterations a clock   update residual, % of
+                                                                    a step (OTA1, OTA2)
+  ==========================  ===============  ===================  =====================
+  reltol 3e-5, trtol 7        0                1,795                0.003, 0.16
+  reltol 1e-3, trtol 1        0                1,928                0.003, 0.16
+  reltol 5e-4, trtol 7        0                967                  0.002, 0.15
+  reltol 1e-3, trtol 7        0                655                  0.003, 0.14
+  reltol 3e-3, trtol 7        6                567                  36, 36
+  ==========================  ===============  ===================  =====================
+
+  The 3e-3 run used the first drawing of the ota, the others the present one. At 3e-3 the first integrator kept only 93 % of its state a clock. We chose reltol 5e-4 with
+  chgtol 1e-13 for every whole-circuit run (``benches/harness.spice``), and trtol 7 where the
+  sequencer is co-simulated. The kit-cell sequencer still needs trtol 1: at trtol 7, and with
+  trapezoidal integration, the powerdown run at ff_hot ran to its end but ``ready`` never
+  rose, as in the note on kit flip-flops above.
+- **"Timestep too small" not cured by any setting tried.** The stops follow the settings
+  and the circuit, not a place: mismatch sample 4 at vin = +0.25 V stopped at 1,074 us with
+  reltol 5e-4 and trtol 7, sample 5 ran through; the powerdown run at ff_hot stopped at
+  117.19 us with reltol 5e-4 and trtol 1, also with ``itl4=100``, at 42.97 us with
+  ``rshunt=1e12`` and at 58.59 us with ``gmin=1e-10``. A bench clock with smooth tanh edges and
+  no source breakpoints moved the stops to 58.60 us (powerdown) and 39.05 us (dc) and did
+  not remove them. Every stop lies within a few tens of nanoseconds of a clock edge, with the
+  step cut to 1.25e-19 s. The cause is not found (design review V3).
 - **Wake bench's operating point failed at ss_cold.** With the outputs started at vdd and the
   wells at vcm, gmin and source stepping both failed. Fix: ``rshunt=1e11`` in that bench only
   (10 pA at 1 V on each node, against bias currents of 300 nA and more).
