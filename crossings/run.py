@@ -11,8 +11,7 @@ BENCHES = {  # bench: block it stands for
     "ota1": "ota (first integrator)",
     "ota2": "ota (second integrator)",
     "startup": "bias",
-    "comparator": "comparator",
-    "clockgen": "clockgen",
+    "comparator": "comparator, driven by the clock generator",
     "switch": "tgate",
 }
 CORNERS = {
