@@ -6,7 +6,10 @@ cases through it (headroom, range, stability and start-up at the worst corner, t
 sequences, the CPU time of the longest run). Findings R1 to R8 changed the plan; case W1
 came from a second reading of the plan and was checked in simulation. The table gives each
 finding, the test or run of the project that covers it and its result. Results name their
-run; all come from the schematic.
+run; they come from the schematic, with the drawn ota extracted where a run says so.
+
+Findings V1 to V6 came from the review of the first landed circuit, and take the second
+table.
 
 .. list-table::
    :header-rows: 1
@@ -84,3 +87,65 @@ run; all come from the schematic.
        transmission gate.
      - wake starts from that drifted state and prints ``well_forward_v`` from enable
        (project row wake_well_junction). sim wake: 0.026 V (tt), 0.045 V (ss_cold), 0.011 V (ff_hot) against 0.3 V; before the tie and the vgb boost the same bench gave 0.48 to 0.59 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by, and result
+   * - V1
+     - At reltol 1e-3 the SR latch flipped within one step at p1's fall, and the latch sat at
+       its trip point for whole phases, so bits depended on the tolerance.
+     - breaks rows
+     - The comparator is clocked by p1e, after the bit-steered phases have fallen, with its
+       reset behind the tail and about 100 fF on each latch output, so a decision spans
+       several steps.
+     - dc and tone print ``decision_errors`` (bits against the sign of OTA2's output at p1's
+       rise, and latches not split 20 ns after it); project rows decision_errors,
+       decision_errors_mismatch and decision_errors_tone hold it at 0. 133-clock dc runs at
+       tt, vin = +0.25 V (drawn ota): 0 of 99 at reltol 3e-5, 5e-4 and 1e-3 (trtol 1 and 7),
+       6 of 99 at 3e-3 (doc/failures.rst).
+   * - V2
+     - Most steps fall in the 50 ns after each clock edge, where the clock generator's gates
+       and MIM-loaded delay nodes switch one after another.
+     - breaks the CI time
+     - Each phase starts from one NAND and ends through one delay node; the complements hang
+       on the phase outputs.
+     - clockgen bench: 631 time points a clock against 753 at tt, non-overlap at least
+       2.73 ns and early lead 3.71 ns at ff_hot; dc at tt: 9 % fewer Newton iterations, about
+       4 % less CPU, because the extra gates cost evaluation. With the settings of V1 and the
+       wider ota fingers a clock costs far more than 0.6 CPU-s (cpu_per_clock in
+       signoff/pending).
+   * - V3
+     - Mismatch samples 4 and 5, the tone and powerdown stop with 'timestep too small' at
+       clock edges.
+     - leaves rows unmeasured
+     - Not found. Iteration limit, gmin, a shunt on every node, trapezoidal integration and
+       a clock with smooth edges and no breakpoints each moved the stops without removing
+       them (doc/failures.rst).
+     - ones_density_mismatch, tone_typical and powerdown_current stand in signoff/pending.
+   * - V4
+     - wake_bias read only the bias cell's mirrors, which settle fast, while the OTAs'
+       second-stage gates sat behind 1 MOhm and 1 pF.
+     - a false pass
+     - The wake bench reads the OTAs' tail, second-stage and CMFB branch currents, through
+       replicas on the ota's nodes, at exactly 20 us after enable and 35 clocks later. The
+       gate filter is now 200 kOhm with no capacitor.
+     - wake (schematic, ss_cold): 14.1 % with the old filter, 0.25 % with the new one;
+       ota1 common-mode phase margin 64.3 deg at ff_hot (schematic).
+   * - V5
+     - The integrating capacitors had their bottom plates on the summing nodes.
+     - risks the drawn ota
+     - Plates swapped, bottom plate on the OTA output.
+     - ``signoff/ota.toml`` on the drawn ota: DRC clean, LVS match, ota1_phase_margin met at
+       every corner (SIGNOFF PASS, 25 December).
+   * - V6
+     - powerdown averaged from 20 us after enable fell, before the current had settled.
+     - may pass or fail falsely
+     - powerdown reads the first ten-clock window whose mean is within 2 % of the ten clocks
+       before, and prints analog and logic currents apart.
+     - powerdown_current stands in signoff/pending (see V3).
