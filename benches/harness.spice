@@ -34,8 +34,5 @@ xbit bit_out bit vdd_bench 0 sg13g2_buf_1
 cbit bit_out 0 20f
 
 * INTEGRATION
-* One tolerance set for every whole-circuit run. Gear, because trapezoidal steps stalled at
-* clock edges with the kit-cell sequencer. At reltol 5e-4 the integrator updates agree with a
-* reltol 1e-5 run within 0.1 % of a step and no decision is lost; at 3e-3 the integrators leak
-* and bits go wrong (doc/failures.rst).
-.option method=gear reltol=5e-4 chgtol=1e-13
+* Gear, because trapezoidal steps stalled at clock edges with the kit-cell sequencer.
+.option method=gear

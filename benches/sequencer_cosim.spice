@@ -9,11 +9,12 @@ aout [dbias_en drst_int dclk_en dready] [bias_en rst_int clk_en ready] seq_out
 .model seq_out dac_bridge(out_low=0 out_high={vdd} t_rise=0.5n t_fall=0.5n)
 .ends sequencer
 
-* STEP
-* trtol 7 takes a third of the Newton iterations of trtol 1 here. ngspice lowers trtol to 1 in
-* a circuit with XSPICE devices unless xtrtol is set. The kit-cell sequencer keeps trtol 1,
-* because its counter stopped counting at trtol 7.
-.option trtol=7
+* STEP CONTROL OF THE LONG RUNS
+* The step is set by trtol and chgtol at the configuration's reltol: looser values stopped runs
+* with 'timestep too small' or let the integrators leak (doc/failures.rst). The kit-cell
+* flip-flops of the other benches need trtol=1. ngspice lowers trtol to 1 in a circuit with
+* XSPICE devices unless xtrtol is set.
+.option trtol=7 chgtol=1e-13
 .control
 set xtrtol=7
 .endc
