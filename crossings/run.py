@@ -30,6 +30,10 @@ def run(bench, corner, out):
     proc = subprocess.run(cmd, capture_output=True, text=True)
     (out / f"{bench}_{corner}.log").write_text(proc.stdout + proc.stderr)
     rows = [ROW.match(line).groups() for line in proc.stdout.splitlines() if ROW.match(line)]
+    printed = [line for line in proc.stdout.splitlines() if line.startswith(f"{bench} {corner}: ")]
+    if proc.returncode == 0 and not rows and printed:
+        figures = printed[0].split(": ", 1)[1]
+        rows = [("(no row)", "printed" if "nan" not in figures else "gave nan", figures)]
     if proc.returncode != 0 or not rows:
         tail = (proc.stdout + proc.stderr).strip().splitlines()[-1:] or ["no output"]
         rows = [("(bench)", "did not run", f"exit {proc.returncode}: {tail[0]}")]
@@ -68,7 +72,7 @@ def main():
     with ThreadPoolExecutor(args.jobs) as pool:
         results = list(pool.map(lambda case: run(*case, out), cases))
 
-    misses = [(b, c, r) for b, c, rows in results for r in rows if not r[1].startswith("met")]
+    misses = [(b, c, r) for b, c, rows in results for r in rows if not r[1].startswith(("met", "printed"))]
     corners = "\n".join(f"- ``{name}``: {text}" for name, text in CORNERS.items())
     blocks = "\n".join(f"- ``{bench}`` for {block}" for bench, block in BENCHES.items() if bench in benches)
     text = f"""Crossings
@@ -76,7 +80,9 @@ def main():
 
 Each block's shortest bench runs once at corners beyond the three that the specification locks,
 from ``make crossings`` (``crossings/run.py``, configuration ``crossings/crossings.toml``). The
-figures come from the schematic, with the drawn ota extracted. These runs are outside CI.
+figures come from the netlists that the configuration names (the schematic, as in the
+whole-circuit runs). These runs are outside CI; a bench with no row of its own prints its
+figures.
 
 Corners:
 
