@@ -111,9 +111,16 @@ Loop and whole circuit
 - **Power-down current 358 nA at ff_hot (limit 300 nA), still open.** With enable low and the
   clock running, the kit-cell sequencer draws 276 nA at 1.32 V and 85 C, against 83 nA for the
   analog blocks. Cause: leakage of the synthesised kit cells, most of it in the six counter
-  flip-flops. Not fixed yet: a counter on its own supply, switched off with bias_en by a PMOS
-  header and held cleared by the synchroniser while its supply comes up, was drafted but not
-  yet verified, so it is not in the design; the row stands in signoff/pending.
+  flip-flops and their decode. A counter on its own rail, cut by a PMOS header while bias_en
+  is low and clamped to vss, with its clock gate on vdd and its outputs gated by the
+  synchroniser, drew 90.9 nA at ff_hot with the sequencer alone held in power-down (plain
+  ngspice on a deck of its own), which would bring the total near 174 nA. It is not in the
+  design: every whole-circuit run with it stopped with 'timestep too small' within a
+  nanosecond of a clock edge (powerdown at 11.7 to 39.1 us at the three corners, wake at tt
+  5 ns after enable), and the sequencer alone stopped the same way whenever the clocked
+  counter's rail was not held by a source (a header, a 1 Ohm or 1 kOhm resistor, extra rail
+  capacitance), at every tolerance, method, cshunt and iteration limit tried. With an ideal
+  source on the rail it ran through.
 - **Bench harness lost its bit load.** An edit of ``benches/harness.spice`` that moved the
   integration option replaced everything after it, so for some runs the macro's bit output had
   no load and no bench buffer. Those runs (among them the first tests of the power-gated
