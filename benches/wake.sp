@@ -57,6 +57,8 @@ let well_n = v(xdut.xota1.tail)-v(xdut.s1n)
 * phase of the clock, as its final value. The bias cell's output mirrors and the OTAs' own
 * tail, second-stage and common-mode branches are read, so a slow node inside an OTA shows.
 * The first reading falls in the integrator reset and the second in phase 1 of conversion.
+* Readings taken in reset run towards the one in conversion, so both states bias the OTAs
+* alike, to within 0.25 % on one side's load branch at ss_cold.
 let t_wake = 25u
 let t_final = 25u + 35*3.90625u
 let settle_pct = 0
