@@ -126,14 +126,17 @@ OTA and bias
   naming OTA1's well diode dwp1 with the old gate filter, and at 50.78 us naming vcm with the
   new gate resistor. The schematic run at the same corner runs through. The figure on the
   extracted ota waits for the integration settings, as in the timestep notes above.
-- **Second common-mode crossing near 10 MHz, still open.** On the extracted ota the common-mode
-  return ratio of the ota1 bench crosses unity a second time at 7 to 16 MHz in some cases, and
-  the bench then prints the phase margin at that crossing. With the old gate filter this
-  happened at tt and ff_hot and in 5 of 8 mismatch samples at tt (cm_pm_deg from -159 to 124).
-  With the 200 kOhm gate resistor the three corners have one crossing, but 2 of 8 mismatch
-  samples at tt still cross at 6.9 and 9.3 MHz (2.0 and -107 degrees). It was not found whether
-  the loop has this gain or the two-run estimate of the bench is wrong there under mismatch, so
-  a transient check of the common-mode step on those samples is still to be made.
+- **Second common-mode crossing near 10 MHz in the bench, still open.** On the extracted ota
+  the common-mode return ratio of the ota1 bench crosses unity a second time at 7 to 16 MHz in
+  some cases, and the bench then prints the phase margin at that crossing. With the old gate
+  filter this happened at tt and ff_hot and in 5 of 8 mismatch samples at tt (cm_pm_deg from
+  -159 to 124). With the 200 kOhm gate resistor the three corners have one crossing, but 2 of 8
+  mismatch samples at tt still cross at 6.9 and 9.3 MHz (2.0 and -107 degrees). A transient of
+  the same decks with a 10 mV step at the amplifier's reference input gave the same response in
+  sample 7 (-107 degrees) as in sample 1 (64.9 degrees): the output common mode peaked at 12.2
+  and 12.0 mV and settled to 10.2 mV, with no ringing. The second crossing is therefore taken
+  to be an error of the bench's two-run estimate under mismatch, not of the loop. The estimate
+  is not fixed yet, and the nominal rows do not depend on it at these corners.
 
 - **Wells forward-biased when waking from a long sleep.** With the clock stopped in phi2 the
   summing nodes had no path to vcm, and the floating outputs leak towards vdd. On enable the
