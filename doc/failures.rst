@@ -134,9 +134,10 @@ OTA and bias
   mismatch samples at tt still cross at 6.9 and 9.3 MHz (2.0 and -107 degrees). A transient of
   the same decks with a 10 mV step at the amplifier's reference input gave the same response in
   sample 7 (-107 degrees) as in sample 1 (64.9 degrees): the output common mode peaked at 12.2
-  and 12.0 mV and settled to 10.2 mV, with no ringing. The second crossing is therefore taken
-  to be an error of the bench's two-run estimate under mismatch, not of the loop. The estimate
-  is not fixed yet, and the nominal rows do not depend on it at these corners.
+  and 12.0 mV and settled to 10.2 mV, moving by under 0.07 mV from 4 to 6 us after the step.
+  The second crossing is therefore taken to be an error of the bench's two-run estimate under
+  mismatch, not of the loop. The estimate is not fixed yet, and the nominal rows do not depend
+  on it at these corners.
 
 - **Wells forward-biased when waking from a long sleep.** With the clock stopped in phi2 the
   summing nodes had no path to vcm, and the floating outputs leak towards vdd. On enable the
