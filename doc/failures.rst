@@ -111,10 +111,9 @@ OTA and bias
   gate resistor is 200 kOhm and the capacitor is gone. The same bench then gave 0.25 % at
   ss_cold, the rest of it the difference between one side's current in reset and in conversion.
   ota1's common-mode phase margin fell from 65.0 to 64.3 degrees at ff_hot on the schematic. On
-  the extracted layout the old capacitor on bo gave the common-mode loop gain a second unity
-  crossing at 8 to 10 MHz (tt and ff_hot), while the new ota has one crossing at 1.0 to 1.5 MHz
-  with 59.8 degrees at ff_hot, 63.3 at tt and 65.2 at ss_cold. wake_well_junction rose from
-  0.045 to 0.124 V at ss_cold (schematic, limit 0.3 V). Its cause was not traced.
+  the extracted layout with wide fingers it is 60.5 degrees at ff_hot, 63.8 at tt and 62.8 at
+  ss_cold, with one unity crossing at 1.0 to 1.5 MHz. wake_well_junction rose from 0.045 to
+  0.124 V at ss_cold (schematic, limit 0.3 V). Its cause was not traced.
 - **Wake bench read every OTA current as the bias cell's last one on the extracted ota.** The
   bench read the OTA branches by device name, and the extracted ota's devices are renumbered
   fingers. Each missing vector left the previous one in place, so every OTA branch repeated
@@ -126,18 +125,19 @@ OTA and bias
   naming OTA1's well diode dwp1 with the old gate filter, and at 50.78 us naming vcm with the
   new gate resistor. The schematic run at the same corner runs through. The figure on the
   extracted ota waits for the integration settings, as in the timestep notes above.
-- **Second common-mode crossing near 10 MHz in the bench, still open.** On the extracted ota
-  the common-mode return ratio of the ota1 bench crosses unity a second time at 7 to 16 MHz in
-  some cases, and the bench then prints the phase margin at that crossing. With the old gate
-  filter this happened at tt and ff_hot and in 5 of 8 mismatch samples at tt (cm_pm_deg from
-  -159 to 124). With the 200 kOhm gate resistor the three corners have one crossing, but 2 of 8
-  mismatch samples at tt still cross at 6.9 and 9.3 MHz (2.0 and -107 degrees). A transient of
-  the same decks with a 10 mV step at the amplifier's reference input gave the same response in
-  sample 7 (-107 degrees) as in sample 1 (64.9 degrees): the output common mode peaked at 12.2
-  and 12.0 mV and settled to 10.2 mV, moving by under 0.07 mV from 4 to 6 us after the step.
-  The second crossing is therefore taken to be an error of the bench's two-run estimate under
-  mismatch, not of the loop. The estimate is not fixed yet, and the nominal rows do not depend
-  on it at these corners.
+- **Second common-mode crossing near 10 MHz in the bench.** On the extracted ota with narrow
+  fingers the common-mode return ratio of the ota1 bench crosses unity a second time at 7 to 16
+  MHz in some cases, and the bench then prints the phase margin at that crossing. With the old
+  gate filter this happened at tt and ff_hot and in 5 of 8 mismatch samples at tt (cm_pm_deg
+  from -159 to 124). With the 200 kOhm gate resistor the three corners have one crossing, but 2
+  of 8 mismatch samples at tt still cross at 6.9 and 9.3 MHz (2.0 and -107 degrees). A
+  transient of the same decks with a 10 mV step at the amplifier's reference input gave the
+  same response in sample 7 (-107 degrees) as in sample 1 (64.9 degrees): the output common
+  mode peaked at 12.2 and 12.0 mV and settled to 10.2 mV, moving by under 0.07 mV from 4 to 6
+  us after the step. The second crossing is therefore taken to be an error of the bench's
+  two-run estimate under mismatch, not of the loop. With wide fingers and the 200 kOhm resistor
+  the three corners and the 8 mismatch samples at tt show one crossing (61.9 to 64.8 degrees in
+  the samples). The estimate itself is unchanged.
 
 - **Wells forward-biased when waking from a long sleep.** With the clock stopped in phi2 the
   summing nodes had no path to vcm, and the floating outputs leak towards vdd. On enable the
