@@ -120,11 +120,16 @@ OTA and bias
   the reading of the bias cell's last mirror (0.29 uA) and could have passed. Fix: the OTA
   branches are read from replicas on the ota's node voltages (``benches/ota_branches.spice``),
   and the vector is cleared before each reading, so a missing one reads zero and prints nan.
-- **Wake bench on the extracted ota stopped at ss_cold, still open.** With the configuration's
-  integration settings the run stopped with 'timestep too small' at a clock edge, at 39.06 us
-  naming OTA1's well diode dwp1 with the old gate filter, and at 50.78 us naming vcm with the
-  new gate resistor. The schematic run at the same corner runs through. The figure on the
-  extracted ota waits for the integration settings, as in the timestep notes above.
+- **wake_bias missed on the extracted ota with wide fingers at ss_cold, still open.** With
+  narrow fingers the wake run on the extracted ota stopped with 'timestep too small' at a clock
+  edge (39.06 us naming OTA1's well diode dwp1 with the old gate filter, 50.78 us naming vcm
+  with the 200 kOhm resistor). With wide fingers it ran through and printed 15.2 %, against
+  0.018 % at ff_hot. The tail was 0.68 % and xm9 0.92 % from final, but the common-mode share
+  of the loads (xm3c, xm4c) carried only 0.146 uA against 0.42 uA on the schematic, so the
+  tail's difference reached it twenty times over. The drawn loads leave the common-mode loop
+  near the end of its range at ss_cold, where ota1 prints an output common-mode error of 33.6
+  mV (10.9 mV with narrow fingers). The load split of the drawn ota is still to be matched to
+  the schematic's.
 - **Second common-mode crossing near 10 MHz in the bench.** On the extracted ota with narrow
   fingers the common-mode return ratio of the ota1 bench crosses unity a second time at 7 to 16
   MHz in some cases, and the bench then prints the phase margin at that crossing. With the old
