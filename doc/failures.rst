@@ -216,6 +216,12 @@ OTA and bias
   went from 142 s to 517 s (not on an idle machine, so the ratio is rough). Fix: 15 and 16 um
   fingers in the pair and the output stage, 1 um units for every l = 8 um current source as
   for the bias diode, so their ratios stay exact; 155 transistors an OTA.
+- **Drawn first-stage loads starved the CMFB branch at ss_cold.** The loads were first redrawn
+  with 2 um fingers while their mirror (xm15, xm20, xmnb) kept 1 um ones, and the narrow-width
+  difference moved the fixed share of the load, so the CMFB branch carried 0.146 uA against
+  0.42 uA on the schematic, the output common mode was 33.6 mV off and wake_bias read 15.2 %
+  at ss_cold. Fix: the loads back on 1 um fingers like their mirror (11.4 mV against 10.9 mV
+  on the schematic, ota1 at ss_cold); 163 transistors an OTA.
 - **ota1 and ota2 operating point lost at ss_cold with the wide fingers.** Gmin and source
   stepping failed and left the outputs near a rail (stage-1 output 0.09 V, common-mode error
   450 mV), although either half of the finger change alone converged. Fix: both benches start

@@ -210,13 +210,13 @@ def draw(path):
 
     # NMOS loads, interdigitated with end dummies
     nmos = "sg13_lv_nmos"
-    load = [lambda x, y: dummy(d, nmos, x, y, 2.0, 12.0)]
+    load = [lambda x, y: dummy(d, nmos, x, y, 1.0, 12.0, 2)]
     for name in "ABBAABBA":
         drain = "o1n" if name == "A" else "o1p"
-        load.append(lambda x, y, drain=drain: mos(d, nmos, x, y, 2.0, 12.0, 1, drain, "ibias_cm", "vss"))
-    load.append(lambda x, y: dummy(d, nmos, x, y, 2.0, 12.0))
+        load.append(lambda x, y, drain=drain: mos(d, nmos, x, y, 1.0, 12.0, 2, drain, "ibias_cm", "vss"))
+    load.append(lambda x, y: dummy(d, nmos, x, y, 1.0, 12.0, 2))
     widths = [nmos_row(d, ring, left, y, load)]
-    y = channel(d, y + 2.6) + 2.0
+    y = channel(d, y + 1.6) + 2.0
 
     # ibias_cm mirror: xm15, xm20 around the diode xmnb
     units = {"15": ("ncs", "vss"), "20": ("cmfb", "vss"), "nb": ("ibias_cm", "vss")}
