@@ -3,7 +3,9 @@ Crossings
 
 Each block's shortest bench runs once at corners beyond the three that the specification locks,
 from ``make crossings`` (``crossings/run.py``, configuration ``crossings/crossings.toml``). The
-figures come from the schematic, with the drawn ota extracted. These runs are outside CI.
+figures come from the netlists that the configuration names (the schematic, as in the
+whole-circuit runs). These runs are outside CI; a bench with no row of its own prints its
+figures.
 
 Corners:
 
@@ -21,7 +23,7 @@ Benches:
 - ``comparator`` for comparator, driven by the clock generator
 - ``switch`` for tgate
 
-6 of 38 rows missed or did not run.
+0 of 40 rows missed or did not run.
 
 .. list-table::
    :header-rows: 1
@@ -33,99 +35,107 @@ Benches:
    * - ota1
      - ss_cold
      - ota1_gain
-     - met on the schematic: 63.5836 dB (at least 50) at ss_cold
+     - met on the schematic: 63.3272 dB (at least 50) at ss_cold
    * - ota1
      - ss_cold
      - ota1_phase_margin
-     - met on the schematic: 73.1669 deg (at least 55) at ss_cold
+     - met on the schematic: 75.2528 deg (at least 55) at ss_cold
    * - ota1
      - ss_cold
      - ota1_cm_phase_margin
-     - met on the schematic: 62.7653 deg (at least 55) at ss_cold
+     - met on the schematic: 70.8605 deg (at least 55) at ss_cold
    * - ota1
      - ff_low_hot
      - ota1_gain
-     - met on the schematic: 58.2727 dB (at least 50) at ff_low_hot
+     - met on the schematic: 58.3784 dB (at least 50) at ff_low_hot
    * - ota1
      - ff_low_hot
      - ota1_phase_margin
-     - met on the schematic: 66.0377 deg (at least 55) at ff_low_hot
+     - met on the schematic: 68.0348 deg (at least 55) at ff_low_hot
    * - ota1
      - ff_low_hot
      - ota1_cm_phase_margin
-     - met on the schematic: 58.9837 deg (at least 55) at ff_low_hot
+     - met on the schematic: 62.4123 deg (at least 55) at ff_low_hot
    * - ota1
      - ss_low_hot
      - ota1_gain
-     - met on the schematic: 58.0488 dB (at least 50) at ss_low_hot
+     - met on the schematic: 57.6697 dB (at least 50) at ss_low_hot
    * - ota1
      - ss_low_hot
      - ota1_phase_margin
-     - met on the schematic: 71.1975 deg (at least 55) at ss_low_hot
+     - met on the schematic: 73.1865 deg (at least 55) at ss_low_hot
    * - ota1
      - ss_low_hot
      - ota1_cm_phase_margin
-     - met on the schematic: 62.5446 deg (at least 55) at ss_low_hot
+     - met on the schematic: 68.093 deg (at least 55) at ss_low_hot
    * - ota1
      - ss_cold_fast_passives
-     - (bench)
-     - did not run: exit 1: Not a sign-off. Schematic of sg13g2_buf_1, bias, tgate; runs in build/crossings/ota1_ss_cold_fast_passives/spec
+     - ota1_gain
+     - met on the schematic: 59.4712 dB (at least 50) at ss_cold_fast_passives
+   * - ota1
+     - ss_cold_fast_passives
+     - ota1_phase_margin
+     - met on the schematic: 70.6598 deg (at least 55) at ss_cold_fast_passives
+   * - ota1
+     - ss_cold_fast_passives
+     - ota1_cm_phase_margin
+     - met on the schematic: 62.8102 deg (at least 55) at ss_cold_fast_passives
    * - ota1
      - ff_hot_slow_passives
      - ota1_gain
-     - met on the schematic: 62.0725 dB (at least 50) at ff_hot_slow_passives
+     - met on the schematic: 62.0901 dB (at least 50) at ff_hot_slow_passives
    * - ota1
      - ff_hot_slow_passives
      - ota1_phase_margin
-     - met on the schematic: 71.6104 deg (at least 55) at ff_hot_slow_passives
+     - met on the schematic: 73.8106 deg (at least 55) at ff_hot_slow_passives
    * - ota1
      - ff_hot_slow_passives
      - ota1_cm_phase_margin
-     - met on the schematic: 67.1104 deg (at least 55) at ff_hot_slow_passives
+     - met on the schematic: 72.752 deg (at least 55) at ff_hot_slow_passives
    * - ota2
      - ss_cold
      - ota2_phase_margin
-     - met on the schematic: 89.9515 deg (at least 55) at ss_cold
+     - met on the schematic: 90.5027 deg (at least 55) at ss_cold
    * - ota2
      - ss_cold
      - ota2_cm_phase_margin
-     - met on the schematic: 77.0618 deg (at least 55) at ss_cold
+     - met on the schematic: 86.6505 deg (at least 55) at ss_cold
    * - ota2
      - ff_low_hot
      - ota2_phase_margin
-     - met on the schematic: 88.8374 deg (at least 55) at ff_low_hot
+     - met on the schematic: 89.4594 deg (at least 55) at ff_low_hot
    * - ota2
      - ff_low_hot
      - ota2_cm_phase_margin
-     - met on the schematic: 75.6548 deg (at least 55) at ff_low_hot
+     - met on the schematic: 78.3646 deg (at least 55) at ff_low_hot
    * - ota2
      - ss_low_hot
      - ota2_phase_margin
-     - met on the schematic: 89.8017 deg (at least 55) at ss_low_hot
+     - met on the schematic: 90.3887 deg (at least 55) at ss_low_hot
    * - ota2
      - ss_low_hot
      - ota2_cm_phase_margin
-     - met on the schematic: 77.7051 deg (at least 55) at ss_low_hot
+     - met on the schematic: 83.7786 deg (at least 55) at ss_low_hot
    * - ota2
      - ss_cold_fast_passives
      - ota2_phase_margin
-     - met on the schematic: 88.5281 deg (at least 55) at ss_cold_fast_passives
+     - met on the schematic: 89.0222 deg (at least 55) at ss_cold_fast_passives
    * - ota2
      - ss_cold_fast_passives
      - ota2_cm_phase_margin
-     - met on the schematic: 67.7781 deg (at least 55) at ss_cold_fast_passives
+     - met on the schematic: 77.7205 deg (at least 55) at ss_cold_fast_passives
    * - ota2
      - ff_hot_slow_passives
      - ota2_phase_margin
-     - met on the schematic: 91.387 deg (at least 55) at ff_hot_slow_passives
+     - met on the schematic: 92.1383 deg (at least 55) at ff_hot_slow_passives
    * - ota2
      - ff_hot_slow_passives
      - ota2_cm_phase_margin
-     - met on the schematic: 84.2357 deg (at least 55) at ff_hot_slow_passives
+     - met on the schematic: 90.3575 deg (at least 55) at ff_hot_slow_passives
    * - startup
      - ss_cold
      - bias_startup
-     - met on the schematic: 0 % (at most 2) at ss_cold
+     - met on the schematic: 3.24442e-05 % (at most 2) at ss_cold
    * - startup
      - ff_low_hot
      - bias_startup
@@ -137,31 +147,31 @@ Benches:
    * - startup
      - ss_cold_fast_passives
      - bias_startup
-     - met on the schematic: 0 % (at most 2) at ss_cold_fast_passives
+     - met on the schematic: 2.55e-05 % (at most 2) at ss_cold_fast_passives
    * - startup
      - ff_hot_slow_passives
      - bias_startup
-     - met on the schematic: 0 % (at most 2) at ff_hot_slow_passives
+     - met on the schematic: 1.77349e-05 % (at most 2) at ff_hot_slow_passives
    * - comparator
      - ss_cold
-     - (bench)
-     - did not run: exit 0: Not a sign-off. Schematic of sg13g2_inv_1, clockgen, comparator, sg13g2_buf_1; runs in build/crossings/comparator_ss_cold/spec
+     - (no row)
+     - printed: qdecided=3.0589e-08..1.08, qbdecided=2.372e-08..1.08, vsupply=1.08, tclock=8.8387e-06..2.0558e-05, tout=8.8472e-06..2.0566e-05, icomp=-6.4527e-08, kickpmax=0.010223, kickpmin=-0.0060146, kickdmax=0.0022348, kickdmin=-0.0022343, offset_mv=-0.0036621, tres_ns=8.429, idd_ua=0.064528, kickback_mv=10.223, kickback_diff_mv=2.2348
    * - comparator
      - ff_low_hot
-     - (bench)
-     - did not run: exit 0: Not a sign-off. Schematic of sg13g2_inv_1, clockgen, comparator, sg13g2_buf_1; runs in build/crossings/comparator_ff_low_hot/spec
+     - (no row)
+     - printed: qdecided=4.3345e-06..1.08, qbdecided=4.0637e-06..1.08, vsupply=1.08, tclock=8.8295e-06..2.0548e-05, tout=8.8346e-06..2.0554e-05, icomp=-8.7046e-08, kickpmax=0.015887, kickpmin=-0.010227, kickdmax=0.0030385, kickdmin=-0.0030377, offset_mv=-0.0036621, tres_ns=5.11, idd_ua=0.087046, kickback_mv=15.887, kickback_diff_mv=3.0385
    * - comparator
      - ss_low_hot
-     - (bench)
-     - did not run: exit 0: Not a sign-off. Schematic of sg13g2_inv_1, clockgen, comparator, sg13g2_buf_1; runs in build/crossings/comparator_ss_low_hot/spec
+     - (no row)
+     - printed: qdecided=2.3252e-07..1.08, qbdecided=2.22e-07..1.08, vsupply=1.08, tclock=8.8427e-06..2.0562e-05, tout=8.8511e-06..2.057e-05, icomp=-7.4104e-08, kickpmax=0.011693, kickpmin=-0.0067384, kickdmax=0.0026284, kickdmin=-0.0026285, offset_mv=-0.0036621, tres_ns=8.43, idd_ua=0.074104, kickback_mv=11.693, kickback_diff_mv=2.6285
    * - comparator
      - ss_cold_fast_passives
-     - (bench)
-     - did not run: exit 0: Not a sign-off. Schematic of sg13g2_inv_1, clockgen, comparator, sg13g2_buf_1; runs in build/crossings/comparator_ss_cold_fast_passives/spec
+     - (no row)
+     - printed: qdecided=3.061e-08..1.08, qbdecided=2.3724e-08..1.08, vsupply=1.08, tclock=8.8363e-06..2.0555e-05, tout=8.8438e-06..2.0563e-05, icomp=-5.5809e-08, kickpmax=0.010276, kickpmin=-0.006443, kickdmax=0.0019877, kickdmin=-0.0019874, offset_mv=-0.0036621, tres_ns=7.51, idd_ua=0.055809, kickback_mv=10.276, kickback_diff_mv=1.9877
    * - comparator
      - ff_hot_slow_passives
-     - (bench)
-     - did not run: exit 0: Not a sign-off. Schematic of sg13g2_inv_1, clockgen, comparator, sg13g2_buf_1; runs in build/crossings/comparator_ff_hot_slow_passives/spec
+     - (no row)
+     - printed: qdecided=4.0826e-06..1.32, qbdecided=3.9324e-06..1.32, vsupply=1.32, tclock=8.8261e-06..2.0545e-05, tout=8.8317e-06..2.0551e-05, icomp=-1.3086e-07, kickpmax=0.016548, kickpmin=-0.0092321, kickdmax=0.0032968, kickdmin=-0.0032968, offset_mv=-0.0036621, tres_ns=5.57, idd_ua=0.13086, kickback_mv=16.548, kickback_diff_mv=3.2968
    * - switch
      - ss_cold
      - input_switch

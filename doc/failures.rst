@@ -221,7 +221,7 @@ OTA and bias
   difference moved the fixed share of the load, so the CMFB branch carried 0.146 uA against
   0.42 uA on the schematic, the output common mode was 33.6 mV off and wake_bias read 15.2 %
   at ss_cold. Fix: the loads back on 1 um fingers like their mirror (11.4 mV against 10.9 mV
-  on the schematic, ota1 at ss_cold); 163 transistors an OTA.
+  on the schematic, ota1 at ss_cold); 165 transistors an OTA.
 - **ota1 and ota2 operating point lost at ss_cold with the wide fingers.** Gmin and source
   stepping failed and left the outputs near a rail (stage-1 output 0.09 V, common-mode error
   450 mV), although either half of the finger change alone converged. Fix: both benches start
