@@ -7,12 +7,15 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 CONFIG = "crossings/crossings.toml"
+DRAWN = "crossings/ota.toml"  # the drawn ota alone, extracted
 BENCHES = {  # bench: block it stands for
     "ota1": "ota (first integrator)",
     "ota2": "ota (second integrator)",
     "startup": "bias",
     "comparator": "comparator, driven by the clock generator",
     "switch": "tgate",
+    "ota1_drawn": "ota (first integrator), drawn and extracted",
+    "ota2_drawn": "ota (second integrator), drawn and extracted",
 }
 CORNERS = {
     "ss_cold": "ss, 1.08 V, -20 C",
@@ -25,10 +28,13 @@ ROW = re.compile(r"^row (\w+), ([^:]+): (.*)$")
 
 
 def run(bench, corner, out):
-    folder = out / f"{bench}_{corner}"
-    cmd = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", "1", "--out", str(folder)]
+    config = CONFIG
+    if bench.endswith("_drawn"):
+        bench, config = bench[: -len("_drawn")], DRAWN
+    folder = out / f"{bench}_{corner}{'_drawn' if config == DRAWN else ''}"
+    cmd = ["signoff", "sim", config, bench, "--corner", corner, "-j", "1", "--out", str(folder)]
     proc = subprocess.run(cmd, capture_output=True, text=True)
-    (out / f"{bench}_{corner}.log").write_text(proc.stdout + proc.stderr)
+    (folder.parent / f"{folder.name}.log").write_text(proc.stdout + proc.stderr)
     rows = [ROW.match(line).groups() for line in proc.stdout.splitlines() if ROW.match(line)]
     printed = [line for line in proc.stdout.splitlines() if line.startswith(f"{bench} {corner}: ")]
     if proc.returncode == 0 and not rows and printed:
@@ -37,7 +43,8 @@ def run(bench, corner, out):
     if proc.returncode != 0 or not rows:
         tail = (proc.stdout + proc.stderr).strip().splitlines()[-1:] or ["no output"]
         rows = [("(bench)", "did not run", f"exit {proc.returncode}: {tail[0]}")]
-    return bench, corner, rows
+    label = bench if config == CONFIG else f"{bench} (drawn)"
+    return label, corner, rows
 
 
 def table(results):
@@ -80,8 +87,8 @@ def main():
 
 Each block's shortest bench runs once at corners beyond the three that the specification locks,
 from ``make crossings`` (``crossings/run.py``, configuration ``crossings/crossings.toml``). The
-figures come from the netlists that the configuration names (the schematic, as in the
-whole-circuit runs). These runs are outside CI; a bench with no row of its own prints its
+figures come from the schematic, as in the whole-circuit runs, and for the rows marked
+drawn from the drawn ota extracted (``crossings/ota.toml``). These runs are outside CI; a bench with no row of its own prints its
 figures.
 
 Corners:
