@@ -26,14 +26,14 @@ table.
      - breaks a row
      - b1 = a1 = 0.25 (Ci1 4 pF), c1 = 0.5, a2 = 0.25 with a separate Cr2.
      - ``tests/test_spectrum.py`` (ideal loop: OTA1 0.34 V, OTA2 0.26 V, 84.7 dB);
-       dc and tone print ``swing1_v`` and ``swing2_v``. dc (CI run of 24 December): at most 0.37 V (OTA1) and 0.22 V (OTA2) at vin = ±0.25 V, every corner, and 0.39 V and 0.26 V in the mismatch samples; the tone run stopped with 'timestep too small' at 925 clocks and printed no swing.
+       dc and tone print ``swing1_v`` and ``swing2_v``. dc (signoff run of 25 December): at most 0.37 V (OTA1) and 0.23 V (OTA2) at vin = ±0.25 V, every corner, and 0.39 V and 0.26 V in the mismatch samples; the tone does not finish within its limit and prints no swing.
    * - R2
      - The phi2 reference step kicks the wells while the shared source stays, so a forward
        rest bias adds to the kick past 0.3 V.
      - breaks a row
      - Rest bias 0 to 0.1 V reverse from a replica referred to vcm; large pair and wells.
      - ``dc.well_forward_v`` at every corner (row well_junction); ota1 prints
-       ``rest_reverse_v``. dc (CI run): 0.011 to 0.058 V at every corner and input, and at most 0.061 V in the mismatch samples, against 0.3 V; rest reverse bias 0.031 V (ss_cold) to 0.053 V (ff_hot).
+       ``rest_reverse_v``. dc (signoff run of 25 December): 0.023 to 0.129 V (ss_cold) at the eight points that finished, and at most 0.085 V in the mismatch samples, against 0.3 V; rest reverse bias 0.031 V (ss_cold) to 0.053 V (ff_hot). The ss_cold figure rose from 0.056 V with the output-stage gate resistor of V4.
    * - R3
      - Bulk drive divides gm by about eight, so the pair's flicker noise referred to the
        wells is about 64 times its gate-referred value.
@@ -69,16 +69,15 @@ table.
      - Final value outside its window (bias 25% of design, common mode 50 mV of vcm)
        prints nan.
      - startup and wake print nan outside the windows; the design value follows the
-       constant-gm law at each corner. ``tests/faults/no_startup.sh ss_cold`` (a patch, a deliberate test bug, that removes the start-up, applied to a copy): bias_startup prints nan and fails, as it must. wake_bias is a listed miss: the wake run of that copy stopped with 'timestep too small' at 58.6 us, so it gave no figure, and a stopped run is no catch.
+       constant-gm law at each corner. The [[fault]] ``tests/faults/no_startup.patch`` (a deliberate test bug that removes the start-up, applied to a copy by signoff) must fail bias_startup. FAULT_R7 ``tests/faults/no_startup.sh`` runs the same copy through other benches. wake_bias is a listed miss: the wake run of that copy stopped with 'timestep too small' at 58.6 us, so it gave no figure, and a stopped run is no catch.
    * - R8
      - CI CPU: 34 or more 288-clock transistor runs at about 1.2 CPU-s a clock.
      - breaks the CI limit
      - Runs counted; whole-circuit transient held at 0.3 CPU-s a clock.
-     - Measured from the run folders of the CI run of 24 December. Not met: a 300-clock dc run
-       takes 690 to 830 s with eight sharing eight cores (2.3 to 2.8 s a clock), after the
-       step-control fixes in doc/failures.rst took it from 5.6 to 7.3 s; the 2,089-clock tone
-       would need about 85 minutes and is limited to 45 (it stopped with 'timestep too small' at
-       925 clocks); the whole CI run took 71 minutes. Listed in signoff/pending (cpu_per_clock, ci_time).
+     - Measured from the run folders of the signoff run of 25 December. Not met: a 300-clock
+       dc run takes 880 to 960 CPU-s at tt with about eight runs sharing eight cores (about 3 s
+       a clock); the 2,089-clock tone would need about 100 minutes and is limited to 45. Listed
+       in signoff/pending (cpu_per_clock, ci_time), with the CI run's time in the README.
    * - W1
      - After a long sleep the outputs drift to vdd while the wells stay near vcm; on
        enable Ci1 pulls the wells down and the pair's source is forward-biased.
@@ -108,7 +107,7 @@ table.
        rise, and latches not split 20 ns after it); project rows decision_errors,
        decision_errors_mismatch and decision_errors_tone hold it at 0. 133-clock dc runs at
        tt, vin = +0.25 V (drawn ota): 0 of 99 at reltol 3e-5, 5e-4 and 1e-3 (trtol 1 and 7),
-       6 of 99 at 3e-3 (doc/failures.rst).
+       6 of 99 at 3e-3 (doc/failures.rst). DC_V1
    * - V2
      - Most steps fall in the 50 ns after each clock edge, where the clock generator's gates
        and MIM-loaded delay nodes switch one after another.
@@ -117,9 +116,8 @@ table.
        on the phase outputs.
      - clockgen bench: 631 time points a clock against 753 at tt, non-overlap at least
        2.73 ns and early lead 3.71 ns at ff_hot; dc at tt: 9 % fewer Newton iterations, about
-       4 % less CPU, because the extra gates cost evaluation. With the settings of V1 and the
-       wider ota fingers a clock costs far more than 0.6 CPU-s (cpu_per_clock in
-       signoff/pending).
+       4 % less CPU, because the extra gates cost evaluation. A clock still costs about
+       3 CPU-s at reltol 3e-5 against 0.6 (cpu_per_clock in signoff/pending).
    * - V3
      - Mismatch samples 4 and 5, the tone and powerdown stop with 'timestep too small' at
        clock edges.
@@ -127,7 +125,10 @@ table.
      - Not found. Iteration limit, gmin, a shunt on every node, trapezoidal integration and
        a clock with smooth edges and no breakpoints each moved the stops without removing
        them (doc/failures.rst).
-     - ones_density_mismatch, tone_typical and powerdown_current stand in signoff/pending.
+     - Signoff run of 25 December: the ss_cold dc run at vin = -0.25 V stopped at 441 us
+       and mismatch sample 5 failed its operating point, so ones_density, well_junction,
+       decision_errors and the mismatch rows stand in signoff/pending with tone_typical and
+       powerdown_current.
    * - V4
      - wake_bias read only the bias cell's mirrors, which settle fast, while the OTAs'
        second-stage gates sat behind 1 MOhm and 1 pF.
@@ -136,7 +137,8 @@ table.
        replicas on the ota's nodes, at exactly 20 us after enable and 35 clocks later. The
        gate filter is now 200 kOhm with no capacitor.
      - wake (schematic, ss_cold): 14.1 % with the old filter, 0.25 % with the new one;
-       ota1 common-mode phase margin 64.3 deg at ff_hot (schematic).
+       ota1 common-mode phase margin 64.3 deg at ff_hot (schematic), 59.5 deg on the drawn ota.
+       WAKE_V4
    * - V5
      - The integrating capacitors had their bottom plates on the summing nodes.
      - risks the drawn ota
@@ -148,4 +150,4 @@ table.
      - may pass or fail falsely
      - powerdown reads the first ten-clock window whose mean is within 2 % of the ten clocks
        before, and prints analog and logic currents apart.
-     - powerdown_current stands in signoff/pending (see V3).
+     - PD_V6
