@@ -64,8 +64,10 @@ Loop and whole circuit
 - **"Timestep too small", still open.** With the settings above the CI run of 24 December got
   all nine nominal dc runs (300 clocks each), the three wake runs and the power run through,
   but the tone stopped at 3.62 ms (925 clocks), two of 16 mismatch samples at 39 us and
-  256 us, and the powerdown run at 113 us. Tighter settings cost run time that CI does not
-  have, so the rows stand in signoff/pending until the cause behind the remaining failures
+  256 us, and the powerdown run at 113 us. After the comparator moved to p1e, the plates were
+  swapped and the clock generator was shortened, the same settings stopped the ss_cold dc run
+  at vin = -0.25 V at 441 us, and mismatch sample 5 failed its transient operating point at
+  both inputs (signoff run of 25 December). The rows stand in signoff/pending until the cause
   is found.
 - **Integration settings chosen again, once the decision was sound.** The leak from reltol
   5e-4 up was found while a bit could still flip or stay unresolved. With the comparator on
@@ -84,11 +86,16 @@ Loop and whole circuit
   reltol 3e-3, trtol 7        6                567                  36, 36
   ==========================  ===============  ===================  =====================
 
-  The 3e-3 run used the first drawing of the ota, the others the present one. At 3e-3 the first integrator kept only 93 % of its state a clock. We chose reltol 5e-4 with
-  chgtol 1e-13 for every whole-circuit run (``benches/harness.spice``), and trtol 7 where the
-  sequencer is co-simulated. The kit-cell sequencer still needs trtol 1: at trtol 7, and with
-  trapezoidal integration, the powerdown run at ff_hot ran to its end but ``ready`` never
-  rose, as in the note on kit flip-flops above.
+  The 3e-3 run used the first drawing of the ota, the others the present one. At 3e-3 the
+  first integrator kept only 93 % of its state a clock. reltol 5e-4 with chgtol 1e-13 and
+  trtol 7 passed both checks at about half the iterations of 3e-5, but in a signoff run with
+  the drawn ota extracted three of the nine dc points stopped with 'timestep too small'
+  (ff_hot at 93.8 us and 277 us, ss_cold at 504 us) and mismatch sample 1 at 39.1 us. The
+  runs went back to reltol 3e-5 with the ota's schematic, where one dc point stopped (ss_cold,
+  vin = -0.25 V, at 441 us), so the choice stays open (signoff/pending). The kit-cell
+  sequencer needs trtol 1 in any case: at trtol 7, and with trapezoidal integration, the
+  powerdown run at ff_hot ran to its end but ``ready`` never rose, as in the note on kit
+  flip-flops above.
 - **"Timestep too small" not cured by any setting tried.** The stops follow the settings
   and the circuit, not a place: mismatch sample 4 at vin = +0.25 V stopped at 1,074 us with
   reltol 5e-4 and trtol 7, sample 5 ran through; the powerdown run at ff_hot stopped at
