@@ -3,8 +3,8 @@ Crossings
 
 Each block's shortest bench runs once at corners beyond the three that the specification locks,
 from ``make crossings`` (``crossings/run.py``, configuration ``crossings/crossings.toml``). The
-figures come from the netlists that the configuration names (the schematic, as in the
-whole-circuit runs). These runs are outside CI; a bench with no row of its own prints its
+figures come from the schematic, as in the whole-circuit runs, and for the rows marked
+drawn from the drawn ota extracted (``crossings/ota.toml``). These runs are outside CI; a bench with no row of its own prints its
 figures.
 
 Corners:
@@ -22,8 +22,10 @@ Benches:
 - ``startup`` for bias
 - ``comparator`` for comparator, driven by the clock generator
 - ``switch`` for tgate
+- ``ota1_drawn`` for ota (first integrator), drawn and extracted
+- ``ota2_drawn`` for ota (second integrator), drawn and extracted
 
-0 of 40 rows missed or did not run.
+0 of 65 rows missed or did not run.
 
 .. list-table::
    :header-rows: 1
@@ -192,3 +194,103 @@ Benches:
      - ff_hot_slow_passives
      - input_switch
      - met on the schematic: 5.4 uV (at most 50) at ff_hot_slow_passives
+   * - ota1 (drawn)
+     - ss_cold
+     - ota1_phase_margin
+     - met: 72.9442 deg (at least 55) at ss_cold
+   * - ota1 (drawn)
+     - ss_cold
+     - ota1_gain
+     - met: 63.416 dB (at least 50) at ss_cold
+   * - ota1 (drawn)
+     - ss_cold
+     - ota1_cm_phase_margin
+     - met: 65.0955 deg (at least 55) at ss_cold
+   * - ota1 (drawn)
+     - ff_low_hot
+     - ota1_phase_margin
+     - met: 65.7127 deg (at least 55) at ff_low_hot
+   * - ota1 (drawn)
+     - ff_low_hot
+     - ota1_gain
+     - met: 58.4265 dB (at least 50) at ff_low_hot
+   * - ota1 (drawn)
+     - ff_low_hot
+     - ota1_cm_phase_margin
+     - met: 58.0206 deg (at least 55) at ff_low_hot
+   * - ota1 (drawn)
+     - ss_low_hot
+     - ota1_phase_margin
+     - met: 70.9316 deg (at least 55) at ss_low_hot
+   * - ota1 (drawn)
+     - ss_low_hot
+     - ota1_gain
+     - met: 58.1274 dB (at least 50) at ss_low_hot
+   * - ota1 (drawn)
+     - ss_low_hot
+     - ota1_cm_phase_margin
+     - met: 62.7161 deg (at least 55) at ss_low_hot
+   * - ota1 (drawn)
+     - ss_cold_fast_passives
+     - ota1_phase_margin
+     - met: 135.255 deg (at least 55) at ss_cold_fast_passives
+   * - ota1 (drawn)
+     - ss_cold_fast_passives
+     - ota1_gain
+     - met: 59.6408 dB (at least 50) at ss_cold_fast_passives
+   * - ota1 (drawn)
+     - ss_cold_fast_passives
+     - ota1_cm_phase_margin
+     - met: 65.1103 deg (at least 55) at ss_cold_fast_passives
+   * - ota1 (drawn)
+     - ff_hot_slow_passives
+     - ota1_phase_margin
+     - met: 71.2818 deg (at least 55) at ff_hot_slow_passives
+   * - ota1 (drawn)
+     - ff_hot_slow_passives
+     - ota1_gain
+     - met: 62.2426 dB (at least 50) at ff_hot_slow_passives
+   * - ota1 (drawn)
+     - ff_hot_slow_passives
+     - ota1_cm_phase_margin
+     - met: 66.4384 deg (at least 55) at ff_hot_slow_passives
+   * - ota2 (drawn)
+     - ss_cold
+     - ota2_phase_margin
+     - met: 89.8239 deg (at least 55) at ss_cold
+   * - ota2 (drawn)
+     - ss_cold
+     - ota2_cm_phase_margin
+     - met: 80.3129 deg (at least 55) at ss_cold
+   * - ota2 (drawn)
+     - ff_low_hot
+     - ota2_phase_margin
+     - met: 88.6861 deg (at least 55) at ff_low_hot
+   * - ota2 (drawn)
+     - ff_low_hot
+     - ota2_cm_phase_margin
+     - met: 73.99 deg (at least 55) at ff_low_hot
+   * - ota2 (drawn)
+     - ss_low_hot
+     - ota2_phase_margin
+     - met: 89.6606 deg (at least 55) at ss_low_hot
+   * - ota2 (drawn)
+     - ss_low_hot
+     - ota2_cm_phase_margin
+     - met: 77.9489 deg (at least 55) at ss_low_hot
+   * - ota2 (drawn)
+     - ss_cold_fast_passives
+     - ota2_phase_margin
+     - met: 88.4056 deg (at least 55) at ss_cold_fast_passives
+   * - ota2 (drawn)
+     - ss_cold_fast_passives
+     - ota2_cm_phase_margin
+     - met: 73.5653 deg (at least 55) at ss_cold_fast_passives
+   * - ota2 (drawn)
+     - ff_hot_slow_passives
+     - ota2_phase_margin
+     - met: 91.2394 deg (at least 55) at ff_hot_slow_passives
+   * - ota2 (drawn)
+     - ff_hot_slow_passives
+     - ota2_cm_phase_margin
+     - met: 82.9309 deg (at least 55) at ff_hot_slow_passives
