@@ -69,7 +69,7 @@ table.
      - Final value outside its window (bias 25% of design, common mode 50 mV of vcm)
        prints nan.
      - startup and wake print nan outside the windows; the design value follows the
-       constant-gm law at each corner. The [[fault]] ``tests/faults/no_startup.patch`` (a deliberate test bug that removes the start-up, applied to a copy by signoff) must fail bias_startup. FAULT_R7 ``tests/faults/no_startup.sh`` runs the same copy through other benches. wake_bias is a listed miss: the wake run of that copy stopped with 'timestep too small' at 58.6 us, so it gave no figure, and a stopped run is no catch.
+       constant-gm law at each corner. The [[fault]] ``tests/faults/no_startup.patch`` (a deliberate test bug that removes the start-up, applied to a copy by signoff) must fail bias_startup at every corner. ``tests/faults/no_startup.sh`` runs the same copy through other benches. wake_bias is a listed miss: the wake run of that copy stopped with 'timestep too small' at 58.6 us, so it gave no figure, and a stopped run is no catch.
    * - R8
      - CI CPU: 34 or more 288-clock transistor runs at about 1.2 CPU-s a clock.
      - breaks the CI limit
@@ -107,7 +107,8 @@ table.
        rise, and latches not split 20 ns after it); project rows decision_errors,
        decision_errors_mismatch and decision_errors_tone hold it at 0. 133-clock dc runs at
        tt, vin = +0.25 V (drawn ota): 0 of 99 at reltol 3e-5, 5e-4 and 1e-3 (trtol 1 and 7),
-       6 of 99 at 3e-3 (doc/failures.rst). DC_V1
+       6 of 99 at 3e-3 (doc/failures.rst). Signoff run of 25 December in a working copy (reltol 3e-5): 0 in each
+       of the 16 dc runs that finished, 265 decisions a run.
    * - V2
      - Most steps fall in the 50 ns after each clock edge, where the clock generator's gates
        and MIM-loaded delay nodes switch one after another.
@@ -138,7 +139,8 @@ table.
        gate filter is now 200 kOhm with no capacitor.
      - wake (schematic, ss_cold): 14.1 % with the old filter, 0.25 % with the new one;
        ota1 common-mode phase margin 64.3 deg at ff_hot (schematic), 59.5 deg on the drawn ota.
-       WAKE_V4
+       The wake run of 25 December gave 0.016 % (tt) and 0.013 % (ff_hot); the ss_cold run
+       stopped with 'timestep too small' at 39.06 us (V3, signoff/pending).
    * - V5
      - The integrating capacitors had their bottom plates on the summing nodes.
      - risks the drawn ota
@@ -150,4 +152,6 @@ table.
      - may pass or fail falsely
      - powerdown reads the first ten-clock window whose mean is within 2 % of the ten clocks
        before, and prints analog and logic currents apart.
-     - PD_V6
+     - powerdown at ff_hot (signoff sim, 25 December): 362 nA, read 43 us after enable fell,
+       0.85 % from the ten clocks before (logic 279 nA, analog 84 nA); the row misses and
+       stands in signoff/pending.

@@ -29,7 +29,8 @@ The whole-circuit figures come from the schematic: transistors with junction are
 ota's schematic and estimated wire loads elsewhere. The drawn ota's amplifier rows come from
 its extracted layout (capacitance only), judged by `signoff/ota.toml`. Figures are from
 `signoff run` in a working copy on 25 December 2026 on 8 cores, with other jobs running
-("the run" below), and are the worst over the points listed. The CI run of the same commit
+("the run" below; the wake, power and powerdown figures from `signoff sim` of the same
+benches that day), and are the worst over the points listed. The CI run of the same commit
 is named where it gave a figure.
 
 | row | limit | figure | where |
@@ -46,11 +47,11 @@ is named where it gave a figure.
 | ota2_phase_margin | ≥ 55 deg | 89.2 deg extracted, 90.0 deg schematic | ff_hot |
 | ota2_cm_phase_margin | ≥ 55 deg | 76.2 deg extracted, 80.9 deg schematic | ff_hot |
 | bias_startup | ≤ 2 % | 0.00003 % | ss_cold (tt and ff_hot 0 %) |
-| wake_bias | ≤ 2 % | WAKE_BIAS | WAKE_BIAS_WHERE |
-| wake_common_mode | ≤ 10 mV | WAKE_CM | WAKE_CM_WHERE |
-| wake_well_junction (own row) | ≤ 0.3 V | WAKE_WELL | WAKE_WELL_WHERE |
-| powerdown_current | ≤ 300 nA | PD_FIGURE | ff_hot |
-| active_power | ≤ 80 uW | POWER_FIGURE | tt |
+| wake_bias | ≤ 2 % | 0.016 % (tt), 0.013 % (ff_hot); **the ss_cold run stopped** with 'timestep too small' at 39.06 us | tt, ss_cold, ff_hot |
+| wake_common_mode | ≤ 10 mV | 0.0013 mV (tt), 0.0023 mV (ff_hot); the ss_cold run stopped | tt, ss_cold, ff_hot |
+| wake_well_junction (own row) | ≤ 0.3 V | 0.047 V (tt), 0.025 V (ff_hot); the ss_cold run stopped | tt, ss_cold, ff_hot |
+| powerdown_current | ≤ 300 nA | **362 nA, missed** (logic 279 nA, analog 84 nA), read 43 us after enable fell, 0.85 % from the ten clocks before | ff_hot |
+| active_power | ≤ 80 uW | 49.2 uW (logic 0.07 uW) | tt |
 | sndr, dynamic_range, model_agreement | | not built: the model comes later | |
 | sequencer_bench, sequencer_reset, flow_* | | not built: the logic's bench and flow come later | |
 
@@ -89,7 +90,10 @@ Run time). `make layout-plot` draws `doc/ota_layout.png`.
 
 `make crossings` runs each block's shortest bench at four corners beyond the locked three
 (ff and ss at 1.08 V and 85 C, and resistors and capacitors at the corner opposite the
-transistors) and writes doc/crossings.rst. It is not run in CI. CROSSINGS_RESULT
+transistors) and writes doc/crossings.rst. It is not run in CI. Its run of 25 December met every row at every crossing, on the
+schematic and on the drawn ota extracted. One figure there is not believed: 135 deg of phase
+margin for the drawn ota1 with fast passives at ss_cold, where the bench's crossing search
+likely found another crossing; it has not been examined.
 
 ### Run time
 
@@ -105,7 +109,7 @@ stopped more runs (doc/failures.rst).
 |---|---|---|
 | dc (300 clocks) | 9 corner and input points, 16 mismatch samples | 780 to 960 s |
 | tone (2,089 clocks) | tt | ends at its 45-minute limit |
-| wake, power, powerdown (42 to 78 clocks, kit-cell sequencer) | one a corner | RUNTIME_KIT |
+| wake, power, powerdown (42 to 78 clocks, kit-cell sequencer) | one a corner | 16 to 18 minutes (`signoff sim`, five sharing the cores) |
 | switch, startup, ota1, ota2, comparator | every corner | under two minutes |
 
 CI_TIME_TEXT
