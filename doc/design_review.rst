@@ -69,14 +69,14 @@ table.
      - Final value outside its window (bias 25% of design, common mode 50 mV of vcm)
        prints nan.
      - startup and wake print nan outside the windows; the design value follows the
-       constant-gm law at each corner. The [[fault]] ``tests/faults/no_startup.patch`` (a deliberate test bug that removes the start-up, applied to a copy by signoff) must fail bias_startup at every corner. ``tests/faults/no_startup.sh`` runs the same copy through other benches. wake_bias is a listed miss: the wake run of that copy stopped with 'timestep too small' at 58.6 us, so it gave no figure, and a stopped run is no catch.
+       constant-gm law at each corner. The [[fault]] ``tests/faults/no_startup.patch`` (a deliberate test bug that removes the start-up, applied to a copy by signoff) must fail bias_startup, and does (CI run of 25 December). ``tests/faults/no_startup.sh`` runs the same copy through other benches. wake_bias is a listed miss: the wake run of that copy stopped with 'timestep too small' at 58.6 us, so it gave no figure, and a stopped run is no catch.
    * - R8
      - CI CPU: 34 or more 288-clock transistor runs at about 1.2 CPU-s a clock.
      - breaks the CI limit
      - Runs counted; whole-circuit transient held at 0.3 CPU-s a clock.
-     - Measured from the run folders of the signoff run of 25 December. Not met: a 300-clock
-       dc run takes 880 to 960 CPU-s at tt with about eight runs sharing eight cores (about 3 s
-       a clock); the 2,089-clock tone would need about 100 minutes and is limited to 45. Listed
+     - Measured from the run folders of the CI run of 25 December. Not met: a 300-clock dc
+       run takes 690 to 855 CPU-s with eight runs sharing eight cores (about 2.5 s a clock at
+       tt); the 2,089-clock tone would need about 100 minutes and is limited to 45. Listed
        in signoff/pending (cpu_per_clock, ci_time), with the CI run's time in the README.
    * - W1
      - After a long sleep the outputs drift to vdd while the wells stay near vcm; on
@@ -107,8 +107,8 @@ table.
        rise, and latches not split 20 ns after it); project rows decision_errors,
        decision_errors_mismatch and decision_errors_tone hold it at 0. 133-clock dc runs at
        tt, vin = +0.25 V (drawn ota): 0 of 99 at reltol 3e-5, 5e-4 and 1e-3 (trtol 1 and 7),
-       6 of 99 at 3e-3 (doc/failures.rst). Signoff run of 25 December in a working copy (reltol 3e-5): 0 in each
-       of the 16 dc runs that finished, 265 decisions a run.
+       6 of 99 at 3e-3 (doc/failures.rst). CI run of 25 December (reltol 3e-5): 0 in each of the 21 dc runs that
+       finished, 265 decisions a run.
    * - V2
      - Most steps fall in the 50 ns after each clock edge, where the clock generator's gates
        and MIM-loaded delay nodes switch one after another.

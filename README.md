@@ -28,17 +28,17 @@ coefficients match by construction. Every capacitor is an array of 125 fF cap_cm
 The whole-circuit figures come from the schematic: transistors with junction areas, the
 ota's schematic and estimated wire loads elsewhere. The drawn ota's amplifier rows come from
 its extracted layout (capacitance only), judged by `signoff/ota.toml`. Figures are from
-`signoff run` in a working copy on 25 December 2026 on 8 cores, with other jobs running
-("the run" below; the wake, power and powerdown figures from `signoff sim` of the same
-benches that day), and are the worst over the points listed. The CI run of the same commit
-is named where it gave a figure.
+the CI run of 25 December 2026 (`../shared/tools/clean-ci` on commit 5a80bf4: a fresh clone,
+an empty HOME, 8 cores; "the CI run" below), except where a `signoff sim` of that day is
+named, and are the worst over the points listed. The CI run repeated every figure of an
+earlier `signoff run` in a working copy, stops included.
 
 | row | limit | figure | where |
 |---|---|---|---|
-| tone_typical | ≥ 70 dB | **not measured**: the 2,089-clock tone needs about 100 minutes against its 45-minute limit | tt |
+| tone_typical | ≥ 70 dB | **not measured**: the 2,089-clock tone had not finished at its 45-minute limit; it needs about 100 minutes | tt |
 | ones_density | ≤ 1.5 % | 0.00 % at eight points; **the ss_cold run at vin = -0.25 V stopped** with 'timestep too small' at 441 us | tt, ss_cold, ff_hot; vin -0.25, 0, 0.25 V |
-| ones_density_mismatch | ≤ 1.5 % | 0.39 % in samples 1 to 4 and 6 to 8 at vin = +0.25 V; **sample 5 fails its operating point** at both inputs | tt, 8 samples |
-| decision_errors (own row) | 0 | 0 in every run that finished (265 decisions a run) | as ones_density and its samples |
+| ones_density_mismatch | ≤ 1.5 % | at most 0.39 % in the 13 runs that finished; **sample 5 fails its operating point** at both inputs and sample 2 at vin = -0.25 V stopped at 937.5 us | tt, vin ±0.25 V, 8 samples |
+| decision_errors (own row) | 0 | 0 in each of the 21 dc runs that finished (265 decisions a run) | as ones_density and its samples |
 | well_junction | ≤ 0.3 V | 0.129 V | ss_cold (tt 0.074 V, ff_hot 0.041 V) |
 | input_switch | ≤ 50 uV | 7.8 uV | ss_cold (tt 4.5, ff_hot 6.4) |
 | ota1_gain | ≥ 50 dB | 58.9 dB extracted, 58.7 dB schematic | ff_hot (extracted: tt 61.9, ss_cold 63.4) |
@@ -47,7 +47,7 @@ is named where it gave a figure.
 | ota2_phase_margin | ≥ 55 deg | 89.2 deg extracted, 90.0 deg schematic | ff_hot |
 | ota2_cm_phase_margin | ≥ 55 deg | 76.2 deg extracted, 80.9 deg schematic | ff_hot |
 | bias_startup | ≤ 2 % | 0.00003 % | ss_cold (tt and ff_hot 0 %) |
-| wake_bias | ≤ 2 % | 0.016 % (tt), 0.013 % (ff_hot); **the ss_cold run stopped** with 'timestep too small' at 39.06 us | tt, ss_cold, ff_hot |
+| wake_bias | ≤ 2 % | 0.016 % (tt); **the ss_cold run stopped** with 'timestep too small' at 39.06 us; 0.013 % at ff_hot in a `signoff sim` | tt, ss_cold, ff_hot |
 | wake_common_mode | ≤ 10 mV | 0.0013 mV (tt), 0.0023 mV (ff_hot); the ss_cold run stopped | tt, ss_cold, ff_hot |
 | wake_well_junction (own row) | ≤ 0.3 V | 0.047 V (tt), 0.025 V (ff_hot); the ss_cold run stopped | tt, ss_cold, ff_hot |
 | powerdown_current | ≤ 300 nA | **362 nA, missed** (logic 279 nA, analog 84 nA), read 43 us after enable fell, 0.85 % from the ten clocks before | ff_hot |
@@ -55,7 +55,7 @@ is named where it gave a figure.
 | sndr, dynamic_range, model_agreement | | not built: the model comes later | |
 | sequencer_bench, sequencer_reset, flow_* | | not built: the logic's bench and flow come later | |
 
-Other figures of the run: integrator swings at most 0.37 V (OTA1) and 0.23 V (OTA2)
+Other figures of the CI run: integrator swings at most 0.37 V (OTA1) and 0.23 V (OTA2)
 differential at vin = ±0.25 V, 0.39 V and 0.26 V in the mismatch samples; first-stage output
 0.33 V (ff_hot) to 0.41 V (ss_cold) with at least 61 mV of saturation margin in the first
 stage and 15 mV in the second; the pair's rest reverse bias 0.031 to 0.053 V; the pair's
@@ -98,21 +98,25 @@ likely found another crossing; it has not been examined.
 ### Run time
 
 Whole-circuit transients stay far over the plan's budget of 0.3 CPU-s a clock (findings R8
-and V2). In the run a 300-clock dc run took 880 to 960 CPU-s at tt, about 3 CPU-s and 1,630
-Newton iterations a clock, with about eight runs sharing the eight cores; no figure was taken
-on an idle core. The shorter clock generator cut the iterations by about 9 % and the CPU time
+and V2). In the CI run a 300-clock dc run took 690 to 855 CPU-s (ngspice's rusage), about
+2.5 CPU-s and 1,630 Newton iterations a clock at tt, with eight runs sharing the eight
+cores. No figure was taken on an idle core. The shorter clock generator cut the iterations by about 9 % and the CPU time
 by about 4 %, because its extra gates cost evaluation. Looser settings (reltol 5e-4 and 1e-3
 with trtol 7) would take 967 and 655 iterations a clock with every decision right, but
 stopped more runs (doc/failures.rst).
 
-| bench | runs | time a run in the run |
+| bench | runs | time a run in the CI run |
 |---|---|---|
-| dc (300 clocks) | 9 corner and input points, 16 mismatch samples | 780 to 960 s |
+| dc (300 clocks) | 9 corner and input points, 16 mismatch samples | 690 to 855 s (17,172 s in all) |
 | tone (2,089 clocks) | tt | ends at its 45-minute limit |
-| wake, power, powerdown (42 to 78 clocks, kit-cell sequencer) | one a corner | 16 to 18 minutes (`signoff sim`, five sharing the cores) |
-| switch, startup, ota1, ota2, comparator | every corner | under two minutes |
+| wake, power, powerdown (42 to 78 clocks, kit-cell sequencer) | one a corner | wake 1,973 s for three, power 1,427 s, powerdown 927 s |
+| switch, startup, ota1, ota2 | every corner | under a minute |
 
-CI_TIME_TEXT
+The whole of `.ci/run` took 4,322 s (72 minutes) on 8 cores and ended SIGNOFF OPEN for
+`signoff/mica_delta.toml` and SIGNOFF PASS for `signoff/ota.toml`. Its runs took about 24,400
+CPU-s (about 410 CPU-minutes, from ngspice's rusage for dc and from wall time for the rest,
+each run on one thread), against CI's aims of 30 minutes and 200 CPU-minutes (ci_time and
+cpu_per_clock in `signoff/pending`).
 
 ## Blocks
 
