@@ -6,16 +6,16 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-CONFIG = "crossings/crossings.toml"
+SCHEMATIC = "crossings/crossings.toml"
 DRAWN = "crossings/ota.toml"  # the drawn ota alone, extracted
-BENCHES = {  # bench: block it stands for
-    "ota1": "ota (first integrator)",
-    "ota2": "ota (second integrator)",
-    "startup": "bias",
-    "comparator": "comparator, driven by the clock generator",
-    "switch": "tgate",
-    "ota1_drawn": "ota (first integrator), drawn and extracted",
-    "ota2_drawn": "ota (second integrator), drawn and extracted",
+BENCHES = {  # key: configuration, bench, block it stands for
+    "ota1": (SCHEMATIC, "ota1", "ota (first integrator)"),
+    "ota2": (SCHEMATIC, "ota2", "ota (second integrator)"),
+    "startup": (SCHEMATIC, "startup", "bias"),
+    "comparator": (SCHEMATIC, "comparator", "comparator, driven by the clock generator"),
+    "switch": (SCHEMATIC, "switch", "tgate"),
+    "ota1_drawn": (DRAWN, "ota1", "ota (first integrator), drawn and extracted"),
+    "ota2_drawn": (DRAWN, "ota2", "ota (second integrator), drawn and extracted"),
 }
 CORNERS = {
     "ss_cold": "ss, 1.08 V, -20 C",
@@ -27,10 +27,8 @@ CORNERS = {
 ROW = re.compile(r"^row (\w+), ([^:]+): (.*)$")
 
 
-def run(bench, corner, out):
-    config = CONFIG
-    if bench.endswith("_drawn"):
-        bench, config = bench[: -len("_drawn")], DRAWN
+def run(key, corner, out):
+    config, bench, _ = BENCHES[key]
     folder = out / f"{bench}_{corner}{'_drawn' if config == DRAWN else ''}"
     cmd = ["signoff", "sim", config, bench, "--corner", corner, "-j", "1", "--out", str(folder)]
     proc = subprocess.run(cmd, capture_output=True, text=True)
@@ -43,8 +41,7 @@ def run(bench, corner, out):
     if proc.returncode != 0 or not rows:
         tail = (proc.stdout + proc.stderr).strip().splitlines()[-1:] or ["no output"]
         rows = [("(bench)", "did not run", f"exit {proc.returncode}: {tail[0]}")]
-    label = bench if config == CONFIG else f"{bench} (drawn)"
-    return label, corner, rows
+    return bench if config == SCHEMATIC else f"{bench} (drawn)", corner, rows
 
 
 def table(results):
@@ -81,7 +78,7 @@ def main():
 
     misses = [(b, c, r) for b, c, rows in results for r in rows if not r[1].startswith(("met", "printed"))]
     corners = "\n".join(f"- ``{name}``: {text}" for name, text in CORNERS.items())
-    blocks = "\n".join(f"- ``{bench}`` for {block}" for bench, block in BENCHES.items() if bench in benches)
+    blocks = "\n".join(f"- ``{key}`` for {block}" for key, (_, _, block) in BENCHES.items() if key in benches)
     text = f"""Crossings
 =========
 
