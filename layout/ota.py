@@ -174,6 +174,24 @@ def pmos_row(drawing, x, y, height, devices):
     return x
 
 
+def ended(drawing, model, finger, length, devices, fingers=1):
+    """The devices of a matched row with a dummy at each end."""
+    end = lambda x, y: dummy(drawing, model, x, y, finger, length, fingers)
+    return [end, *devices, end]
+
+
+def nmos_block(drawing, ring_left, x, y, height, devices):
+    """An NMOS row and the wiring channel above it: the row's width and the next row's y."""
+    width = nmos_row(drawing, ring_left, x, y, devices)
+    return width, channel(drawing, y + height + 0.6) + 2.0
+
+
+def pmos_block(drawing, x, y, height, devices):
+    """A PMOS row and the wiring channel above it: the row's width and the next row's y."""
+    width = pmos_row(drawing, x, y, height, devices)
+    return width, channel(drawing, y + height + 0.6) + 4.0
+
+
 def pair_well(drawing, x, y, drain, bulk):
     """One 40 um x 20 um floating well: five 15 um fingers of the input pair, tied to its input."""
     drawing.box("nwell", x, y, x + 40.0, y + 20.0)
@@ -210,70 +228,57 @@ def draw(path):
 
     # NMOS loads, interdigitated with end dummies
     nmos = "sg13_lv_nmos"
-    load = [lambda x, y: dummy(d, nmos, x, y, 1.0, 12.0, 2)]
+    load = []
     for name in "ABBAABBA":
         drain = "o1n" if name == "A" else "o1p"
         load.append(lambda x, y, drain=drain: mos(d, nmos, x, y, 1.0, 12.0, 2, drain, "ibias_cm", "vss"))
-    load.append(lambda x, y: dummy(d, nmos, x, y, 1.0, 12.0, 2))
-    widths = [nmos_row(d, ring, left, y, load)]
-    y = channel(d, y + 1.6) + 2.0
+    width, y = nmos_block(d, ring, left, y, 1.0, ended(d, nmos, 1.0, 12.0, load, 2))
+    widths = [width]
 
     # ibias_cm mirror: xm15, xm20 around the diode xmnb
     units = {"15": ("ncs", "vss"), "20": ("cmfb", "vss"), "nb": ("ibias_cm", "vss")}
-    mirror = [lambda x, y: dummy(d, nmos, x, y, 1.0, 12.0)]
+    mirror = []
     for name in ["15", "20", "15", "nb", "15", "20", "15"]:
         drain, source = units[name]
         mirror.append(lambda x, y, drain=drain: mos(d, nmos, x, y, 1.0, 12.0, 1, drain, "ibias_cm", "vss"))
-    mirror.append(lambda x, y: dummy(d, nmos, x, y, 1.0, 12.0))
-    widths.append(nmos_row(d, ring, left, y, mirror))
-    y = channel(d, y + 1.6) + 2.0
+    width, y = nmos_block(d, ring, left, y, 1.0, ended(d, nmos, 1.0, 12.0, mirror))
+    widths.append(width)
 
     # common-mode amplifier pair and the cmfb mirror
-    small = [
-        lambda x, y: dummy(d, nmos, x, y, 1.2, 5.0),
+    small = ended(d, nmos, 1.2, 5.0, [
         lambda x, y: mos(d, nmos, x, y, 1.2, 5.0, 1, "o1n", "cmfb", "vss"),
         lambda x, y: mos(d, nmos, x, y, 1.2, 5.0, 1, "cmfb", "cmfb", "vss"),
         lambda x, y: mos(d, nmos, x, y, 1.2, 5.0, 1, "o1p", "cmfb", "vss"),
-        lambda x, y: dummy(d, nmos, x, y, 1.2, 5.0),
-        lambda x, y: dummy(d, nmos, x, y, 2.0, 2.0),
+    ]) + ended(d, nmos, 2.0, 2.0, [
         lambda x, y: mos(d, nmos, x, y, 2.0, 2.0, 1, "na", "cms", "ncs"),
         lambda x, y: mos(d, nmos, x, y, 2.0, 2.0, 1, "nb", "vcm", "ncs"),
-        lambda x, y: dummy(d, nmos, x, y, 2.0, 2.0),
-    ]
-    widths.append(nmos_row(d, ring, left, y, small))
-    y = channel(d, y + 2.6) + 2.0
+    ])
+    width, y = nmos_block(d, ring, left, y, 2.0, small)
+    widths.append(width)
 
     # common-mode amplifier loads, beside the NMOS half of the amplifier to keep na, nb and cmfb short
     pmos = "sg13_lv_pmos"
     loads_cm = [
-        lambda x, y: dummy(d, pmos, x, y, 4.0, 2.0),
-        lambda x, y: mos(d, pmos, x, y, 4.0, 2.0, 1, "cmfb", "nb", "ncm"),
-        lambda x, y: mos(d, pmos, x, y, 4.0, 2.0, 1, "na", "na", "ncm"),
-        lambda x, y: mos(d, pmos, x, y, 4.0, 2.0, 1, "nb", "nb", "ncm"),
-        lambda x, y: mos(d, pmos, x, y, 4.0, 2.0, 1, "cmfb", "nb", "ncm"),
-        lambda x, y: dummy(d, pmos, x, y, 4.0, 2.0),
+        lambda x, y, drain=drain, gate=gate: mos(d, pmos, x, y, 4.0, 2.0, 1, drain, gate, "ncm")
+        for drain, gate in [("cmfb", "nb"), ("na", "na"), ("nb", "nb"), ("cmfb", "nb")]
     ]
-    widths.append(pmos_row(d, left + 2.0, y, 4.0, loads_cm))
-    y = channel(d, y + 4.6) + 4.0
+    width, y = pmos_block(d, left + 2.0, y, 4.0, ended(d, pmos, 4.0, 2.0, loads_cm))
+    widths.append(width)
 
     # common-mode amplifier header
-    header = [lambda x, y: dummy(d, pmos, x, y, 1.0, 8.0)]
-    for _ in range(4):
-        header.append(lambda x, y: mos(d, pmos, x, y, 1.0, 8.0, 4, "ncm", "ibias", "vdd"))
-    header.append(lambda x, y: dummy(d, pmos, x, y, 1.0, 8.0))
-    widths.append(pmos_row(d, left + 2.0, y, 1.0, header))
-    y = channel(d, y + 1.6) + 4.0
+    header = [lambda x, y: mos(d, pmos, x, y, 1.0, 8.0, 4, "ncm", "ibias", "vdd")] * 4
+    width, y = pmos_block(d, left + 2.0, y, 1.0, ended(d, pmos, 1.0, 8.0, header))
+    widths.append(width)
+
     # second-stage NMOS, mirrored about the row's centre
-    second = [
-        lambda x, y: dummy(d, nmos, x, y, 16.0, 1.0),
+    second = ended(d, nmos, 16.0, 1.0, [
         lambda x, y: mos(d, nmos, x, y, 16.0, 1.0, 10, "outp", "o1n", "s5p"),
         lambda x, y: mos(d, nmos, x, y, 1.5, 1.0, 1, "s5p", "o1n", "vss"),
         lambda x, y: mos(d, nmos, x, y, 1.5, 1.0, 1, "s5n", "o1p", "vss"),
         lambda x, y: mos(d, nmos, x, y, 16.0, 1.0, 10, "outn", "o1p", "s5n"),
-        lambda x, y: dummy(d, nmos, x, y, 16.0, 1.0),
-    ]
-    widths.append(nmos_row(d, ring, left, y, second))
-    y = channel(d, y + 16.6) + 2.0
+    ])
+    width, y = nmos_block(d, ring, left, y, 16.0, second)
+    widths.append(width)
 
     # Miller resistors, mirrored
     x = left
@@ -292,34 +297,30 @@ def draw(path):
     y = channel(d, y + 20.0) + 4.0
 
     # second-stage PMOS, mirrored
-    upper = [
-        lambda x, y: dummy(d, pmos, x, y, 15.0, 0.5),
+    upper = ended(d, pmos, 15.0, 0.5, [
         lambda x, y: mos(d, pmos, x, y, 15.0, 0.5, 8, "outp", "bo", "s9p"),
         lambda x, y: mos(d, pmos, x, y, 15.0, 0.5, 8, "outn", "bo", "s9n"),
-        lambda x, y: dummy(d, pmos, x, y, 15.0, 0.5),
-    ]
-    widths.append(pmos_row(d, left + 2.0, y, 15.0, upper))
-    y = channel(d, y + 15.6) + 4.0
+    ])
+    width, y = pmos_block(d, left + 2.0, y, 15.0, upper)
+    widths.append(width)
 
     # second-stage current sources, interdigitated
-    sources = [lambda x, y: dummy(d, pmos, x, y, 1.0, 8.0)]
+    sources = []
     for name in "ABBAABBA":
         drain = "s9p" if name == "A" else "s9n"
         sources.append(lambda x, y, drain=drain: mos(d, pmos, x, y, 1.0, 8.0, 2, drain, "bo", "vdd"))
-    sources.append(lambda x, y: dummy(d, pmos, x, y, 1.0, 8.0))
-    widths.append(pmos_row(d, left + 2.0, y, 1.0, sources))
-    y = channel(d, y + 1.6) + 4.0
+    width, y = pmos_block(d, left + 2.0, y, 1.0, ended(d, pmos, 1.0, 8.0, sources))
+    widths.append(width)
 
     # tail around the bias diode
-    tail = [lambda x, y: dummy(d, pmos, x, y, 1.0, 8.0)]
+    tail = []
     for name in "TTTBTTT":
         if name == "T":
             tail.append(lambda x, y: mos(d, pmos, x, y, 1.0, 8.0, 3, "tail", "ibias", "vdd"))
         else:
             tail.append(lambda x, y: mos(d, pmos, x, y, 1.0, 8.0, 1, "ibias", "ibias", "vdd"))
-    tail.append(lambda x, y: dummy(d, pmos, x, y, 1.0, 8.0))
-    widths.append(pmos_row(d, left + 2.0, y, 1.0, tail))
-    y = channel(d, y + 1.6) + 4.0
+    width, y = pmos_block(d, left + 2.0, y, 1.0, ended(d, pmos, 1.0, 8.0, tail))
+    widths.append(width)
 
     # sense resistors either side of the gate resistor
     x = left + 7.0
