@@ -149,7 +149,9 @@ def ota_deck(header, netlist):
     for name, array in arrays.items():
         lines += [f"vcap_{name} cap_{name} 0 dc 0 ac 1", f"xcap_{name} cap_{name} 0 {array}"]
     lines += ["vcap_none cap_none 0 dc 0 ac 1"]
-    capacities = " ".join(f"i(vcap_{name})" for name in list(arrays) + ["none"])
+    names = list(arrays) + ["none"]
+    magnitudes = [f"let current_{name} = abs(i(vcap_{name}))" for name in names]
+    capacities = " ".join(f"current_{name}" for name in names)
     lines += [
         "", ".control", "set wr_singlescale", "set wr_vecnames", "op",
         "let rest = v(xota.o1n)", "echo \"figure stage1_v = $&rest\"",
@@ -160,6 +162,7 @@ def ota_deck(header, netlist):
         "let gain = abs((v(outp_o) - v(outn_o))/(v(wp) - v(wn)))",
         "wrdata ac.txt gain",
         f"ac lin 1 {CAP_FREQUENCY} {CAP_FREQUENCY}",
+        *magnitudes,
         f"wrdata caps.txt {capacities}",
         "",
         "alter vip acmag=0", "alter vin acmag=0", "alter vnz acmag=1", "set sqrnoise",
@@ -321,11 +324,11 @@ def simulate(header, netlist, folder, timeout=900):
         raise BlockError("; ".join(failures))
 
     arrays = capacitor_arrays()
-    caps = read_table(ota_folder / "caps.txt", ["frequency"] + [f"i(vcap_{name})" for name in list(arrays) + ["none"]],
+    caps = read_table(ota_folder / "caps.txt", ["frequency"] + [f"current_{name}" for name in list(arrays) + ["none"]],
                       rows_needed=1)
     capacitance = {}
     for name in arrays:
-        current = abs(float(caps[f"i(vcap_{name})"][0])) - abs(float(caps["i(vcap_none)"][0]))
+        current = float(caps[f"current_{name}"][0]) - float(caps["current_none"][0])
         capacitance[name] = current / (2 * math.pi * CAP_FREQUENCY)
     offsets = [figures["comparator"].get(f"offset_{k}") for k in range(COMPARATORS)]
     if None in offsets:
