@@ -259,7 +259,7 @@ def finish(folder, process, timeout):
         raise BlockError(f"{folder}: ngspice ran past {timeout} s") from None
     text = (folder / "run.log").read_text(errors="replace")
     bad = [line for line in text.splitlines()
-           if re.match(r"\s*(error|fatal)", line, re.I) or "timestep too small" in line
+           if re.match(r"\s*(error|fatal)", line, re.I) or "timestep too small" in line.lower()
            or "no such vector" in line.lower()]
     if code != 0 or bad:
         raise BlockError(f"{folder}: ngspice failed: {bad[0].strip() if bad else f'exit code {code}'}")

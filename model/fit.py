@@ -131,7 +131,8 @@ def step_response(time, output, start, skip=20e-9):
     outside = np.flatnonzero(after & (error > 0.01))
     if outside.size == 0:
         raise FitError("step: the output never leaves 1% of its final value")
-    if outside[-1] >= time.size - 5:
+    tail = output[time >= start + 0.9 * (time[-1] - start)]
+    if outside[-1] >= time.size - 5 or np.ptp(tail) > 0.01 * abs(size):
         raise FitError("step: the output has not settled within 1% by the end of the record")
     settle = float(time[outside[-1] + 1]) - start
     return {"slew": float(np.max(np.abs(rate))), "tau": settle / math.log(100), "step": size}
