@@ -82,7 +82,7 @@ def subcircuit_lines(netlist, name):
 
 def pair_replica(netlist):
     """The tail and input pair of the ota, copied from the netlist onto the gm-curve nodes."""
-    ports = {"tail": "gm_tail", "ibias": "iota1", "vdd": "vdd", "vgb": "vgb", "inp": "gm_wp",
+    ports = {"tail": "gm_tail", "ibias": "gm_ibias", "vdd": "vdd", "vgb": "gm_vgb", "inp": "gm_wp",
              "inn": "gm_wn", "o1n": "gm_dn", "o1p": "gm_dp"}
     devices = {line.split()[0]: line for line in subcircuit_lines(netlist, "ota")}
     missing = [name for name in ("xmt", "xm1", "xm2") if name not in devices]
@@ -141,7 +141,10 @@ def ota_deck(header, netlist):
              f".include {header}", f".include {netlist}",
              f".include {ROOT / 'design' / 'cmim_arrays.spice'}"]
     lines += circuit
-    lines += ["", "* GM CURVE: TAIL AND PAIR COPIED, DRAINS HELD AT THEIR REST LEVEL"]
+    lines += ["", "* GM CURVE: TAIL AND PAIR COPIED, DRAINS HELD AT THEIR REST LEVEL",
+              "* The copy's gates sit on ideal copies of the bias nodes, because at ss_cold its own",
+              "* gates on vgb and iota1 raised the ota's noise at the wells several thousand times.",
+              "egm_vgb gm_vgb 0 vgb 0 1", "egm_ibias gm_ibias 0 iota1 0 1"]
     lines += pair_replica(netlist)
     lines += ["vgm_dn gm_dn 0 dc 0.4", "vgm_dp gm_dp 0 dc 0.4", "vgm_cm gm_cm 0 dc 0.6",
               "vgm_id gm_id 0 dc 0", "egm_wp gm_wp gm_cm gm_id 0 0.5", "egm_wn gm_wn gm_cm gm_id 0 -0.5"]
