@@ -123,6 +123,23 @@ def mismatch_header(header):
     return changed
 
 
+def noise_deck(header, netlist):
+    """The circuit of ota1.sp alone, for .noise at the wells.
+
+    Any other source in the deck, even the capacitor probes on their own nodes, moved the
+    low-frequency noise by up to three decades from run to run at ss_cold and with a forward-
+    biased well, so the noise has a deck of its own.
+    """
+    lines = ["model characterisation of the ota noise, from the circuit of ota1.sp",
+             f".include {header}", f".include {netlist}"] + circuit_of("ota1.sp", netlist)
+    lines += ["", ".control", "set wr_singlescale", "set wr_vecnames", "op",
+              "alter vip acmag=0", "alter vin acmag=0", "alter vnz acmag=1", "set sqrnoise",
+              "noise v(outp_o, outn_o) vnz dec 20 1 100meg",
+              "setplot previous", "wrdata noise.txt inoise_spectrum",
+              "echo \"figure done = 1\"", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 def ota_deck(header, netlist):
     circuit = circuit_of("ota1.sp", netlist)
     stepped = 0
@@ -142,8 +159,7 @@ def ota_deck(header, netlist):
              f".include {ROOT / 'design' / 'cmim_arrays.spice'}"]
     lines += circuit
     lines += ["", "* GM CURVE: TAIL AND PAIR COPIED, DRAINS HELD AT THEIR REST LEVEL",
-              "* The copy's gates sit on ideal copies of the bias nodes, because at ss_cold its own",
-              "* gates on vgb and iota1 raised the ota's noise at the wells several thousand times.",
+              "* The copy's gates sit on ideal copies of the bias nodes, so it loads nothing of the ota.",
               "egm_vgb gm_vgb 0 vgb 0 1", "egm_ibias gm_ibias 0 iota1 0 1"]
     lines += pair_replica(netlist)
     lines += ["vgm_dn gm_dn 0 dc 0.4", "vgm_dp gm_dp 0 dc 0.4", "vgm_cm gm_cm 0 dc 0.6",
@@ -167,10 +183,6 @@ def ota_deck(header, netlist):
         f"ac lin 1 {CAP_FREQUENCY} {CAP_FREQUENCY}",
         *magnitudes,
         f"wrdata caps.txt {capacities}",
-        "",
-        "alter vip acmag=0", "alter vin acmag=0", "alter vnz acmag=1", "set sqrnoise",
-        "noise v(outp_o, outn_o) vnz dec 20 1 100meg",
-        "setplot previous", "wrdata noise.txt inoise_spectrum",
         "",
         "dc vnz -0.9 0.9 0.005",
         "let vid = v(wp) - v(wn)", "let vod = v(outp_o) - v(outn_o)", "wrdata transfer.txt vid vod",
@@ -308,21 +320,23 @@ def read_table(path, columns, rows_needed=2):
 def simulate(header, netlist, folder, timeout=900):
     """Run the ota and comparator decks side by side; return their curves and figures."""
     folder = Path(folder)
-    ota_folder, comparator_folder = folder / "ota", folder / "comparator"
-    runs = [(ota_folder, start(ota_folder, ota_deck(header, netlist)))]
-    try:
-        runs.append((comparator_folder,
-                     start(comparator_folder, comparator_deck(mismatch_header(header), netlist))))
-    except BlockError:
-        runs[0][1].kill()
-        runs[0][1].wait()
-        raise
+    ota_folder, noise_folder = folder / "ota", folder / "noise"
+    comparator_folder = folder / "comparator"
+    decks = {ota_folder: ota_deck(header, netlist), noise_folder: noise_deck(header, netlist),
+             comparator_folder: comparator_deck(mismatch_header(header), netlist)}
+
+    # The comparator's run is the longest, so the two ota runs follow each other beside it.
+    comparator = start(comparator_folder, decks[comparator_folder])
     failures, figures = [], {}
-    for run_folder, process in runs:
+    for run_folder in (ota_folder, noise_folder):
         try:
-            figures[run_folder.name] = finish(run_folder, process, timeout)
+            figures[run_folder.name] = finish(run_folder, start(run_folder, decks[run_folder]), timeout)
         except BlockError as error:
             failures.append(str(error))
+    try:
+        figures["comparator"] = finish(comparator_folder, comparator, timeout)
+    except BlockError as error:
+        failures.append(str(error))
     if failures:
         raise BlockError("; ".join(failures))
 
@@ -341,7 +355,7 @@ def simulate(header, netlist, folder, timeout=900):
         raise BlockError(f"{comparator_folder}: an offset search reached its range of {OFFSET_RANGE * 1e3:g} mV")
     return {
         "ac": read_table(ota_folder / "ac.txt", ["frequency", "gain"]),
-        "noise": read_table(ota_folder / "noise.txt", ["frequency", "inoise_spectrum"]),
+        "noise": read_table(noise_folder / "noise.txt", ["frequency", "inoise_spectrum"]),
         "transfer": read_table(ota_folder / "transfer.txt", ["v-sweep", "vid", "vod"]),
         "gm": read_table(ota_folder / "gm.txt", ["v-sweep", "difference"]),
         "step": read_table(ota_folder / "step.txt", ["time", "vod"]),
