@@ -43,7 +43,7 @@ def parameters_from(raw, temperature):
             raise BenchError(f"capacitor {name} reads {value:.3g} F")
     transfer = fit.gain_curve(raw["transfer"]["vid"], raw["transfer"]["vod"])
     pair = fit.gm_curve(raw["gm"]["v-sweep"], raw["gm"]["difference"])
-    gbw = fit.unity_frequency(raw["ac"]["frequency"], raw["ac"]["gain"])
+    gbw = fit.gain_bandwidth(raw["ac"]["frequency"], raw["ac"]["gain"])
     step = fit.step_response(raw["step"]["time"], raw["step"]["vod"], blocks.STEP_START)
     noise = fit.noise_floor(raw["noise"]["frequency"], raw["noise"]["inoise_spectrum"])
     offset = fit.worst_offset(raw["offsets"])
@@ -53,6 +53,9 @@ def parameters_from(raw, temperature):
     cs1, ci1 = capacitance["cs1"], capacitance["ci1"]
     beta = 1.0 / (2 * math.pi * gbw * step["tau"])
     cp = max(ci1 / beta - ci1 - cs1, 0.0)
+    if cp > ci1:
+        raise BenchError(f"the step's time constant {step['tau'] * 1e9:.3g} ns and GBW {gbw / 1e6:.3g} MHz "
+                         f"give {cp * 1e12:.3g} pF at the summing node, more than Ci1")
     beta1 = ci1 / (cs1 + cp + ci1)
     beta2 = capacitance["ci2"] / (capacitance["cs2"] + capacitance["cr2"] + cp + capacitance["ci2"])
 

@@ -91,19 +91,21 @@ def gm_curve(vid, current):
 
 
 # AC
-def unity_frequency(frequency, magnitude):
-    """Last frequency at which the magnitude falls through 1, interpolated on log scales."""
+def gain_bandwidth(frequency, magnitude):
+    """Gain-bandwidth product of the single-pole region, where the gain lies between 10 and a
+    tenth of its DC value.
+
+    The product is read there, not at the unity-gain crossing, because the pair's own
+    capacitances feed the wells through to the output and can hold the gain near 1 over
+    decades once the pair is weak.
+    """
     frequency, magnitude = _curve(frequency, magnitude, 3, "AC gain")
     if np.any(frequency <= 0) or np.any(magnitude <= 0):
         raise FitError("AC gain: frequencies and magnitudes must be positive")
-    above = magnitude >= 1
-    falls = np.flatnonzero(above[:-1] & ~above[1:])
-    if falls.size == 0:
-        raise FitError("AC gain: the magnitude never falls through 1")
-    index = falls[-1]
-    x0, x1 = np.log(frequency[index]), np.log(frequency[index + 1])
-    y0, y1 = np.log(magnitude[index]), np.log(magnitude[index + 1])
-    return float(np.exp(x0 + (0 - y0) * (x1 - x0) / (y1 - y0)))
+    region = (magnitude > 10) & (magnitude < magnitude[0] / 10)
+    if np.count_nonzero(region) < 3:
+        raise FitError(f"AC gain: fewer than 3 points between a gain of 10 and {magnitude[0] / 10:.3g}")
+    return float(np.median(magnitude[region] * frequency[region]))
 
 
 # STEP

@@ -55,16 +55,23 @@ def test_gm_curve_that_is_no_tanh_fails():
 
 
 # AC
-def test_unity_frequency_of_a_single_pole():
+def test_gain_bandwidth_of_a_single_pole():
     frequency = np.geomspace(1, 1e9, 181)
     magnitude = np.abs(1200 / (1 + 1j * frequency / 1250))
-    assert fit.unity_frequency(frequency, magnitude) == pytest.approx(1.5e6, rel=0.01)
+    assert fit.gain_bandwidth(frequency, magnitude) == pytest.approx(1.5e6, rel=0.01)
+    assert fit.gain_bandwidth(frequency, magnitude / 2) == pytest.approx(0.75e6, rel=0.01)
 
 
-def test_unity_frequency_never_crossed_fails():
+def test_gain_bandwidth_ignores_a_feedthrough_floor():
+    frequency = np.geomspace(1, 1e9, 181)
+    magnitude = np.abs(1200 / (1 + 1j * frequency / 1250) + 6 / (1 + 1j * frequency / 3e7))
+    assert fit.gain_bandwidth(frequency, magnitude) == pytest.approx(1.5e6, rel=0.05)
+
+
+def test_gain_bandwidth_without_a_single_pole_region_fails():
     frequency = np.geomspace(1, 1e3, 31)
-    with pytest.raises(fit.FitError, match="never falls"):
-        fit.unity_frequency(frequency, np.full(31, 10.0))
+    with pytest.raises(fit.FitError, match="fewer than 3 points"):
+        fit.gain_bandwidth(frequency, np.full(31, 10.0))
 
 
 # STEP
@@ -112,9 +119,9 @@ def test_worst_offset_keeps_its_sign_in_either_order(offsets, worst):
 
 
 # GARBLED CURVES
-@pytest.mark.parametrize("function", [fit.gain_curve, fit.gm_curve, fit.unity_frequency, fit.noise_floor])
+@pytest.mark.parametrize("function", [fit.gain_curve, fit.gm_curve, fit.gain_bandwidth, fit.noise_floor])
 def test_curve_with_nan_fails(function):
-    x = np.linspace(-0.5, 0.5, 50) + 1.0 if function in (fit.unity_frequency, fit.noise_floor) else np.linspace(-0.5, 0.5, 50)
+    x = np.linspace(-0.5, 0.5, 50) + 1.0 if function in (fit.gain_bandwidth, fit.noise_floor) else np.linspace(-0.5, 0.5, 50)
     y = np.linspace(1.0, 2.0, 50)
     y[7] = math.nan
     with pytest.raises(fit.FitError, match="not finite"):
