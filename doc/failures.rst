@@ -274,3 +274,23 @@ Switches
 - **False 0.2% gain error in the switch bench.** The bench read the plate after both switches
   had opened, so the bottom switch's injection split over the plate parasitics. Fix: read
   between the top-plate and bottom-plate edges.
+
+Loop model
+----------
+
+- **OTA noise at the wells off by up to three decades.** The first model bench ran .noise in
+  the same deck as the capacitor probes, the step sources and the gm-curve copy of the pair.
+  At ss_cold the flicker coefficient read 2.9e-7 V² against 9e-11 at tt, and with the narrow
+  pair of the planted fault the input-referred density at 1 Hz moved between 1.5e-7 and
+  1.3e-6 V²/Hz when only the reference sources changed from a constant to a PWL of the same
+  DC value. Removing the probes alone gave 7.2e-10, as the ota1 bench does. The summing nodes
+  close their DC loop through the bench's 1e15 H inductors, and the low-frequency solution of
+  that loop is ill-conditioned enough for any added branch to move it. Fix: the noise runs in
+  a deck of its own, the circuit of ``benches/ota1.sp`` with nothing added.
+- **GBW read as 220 MHz with a weak pair.** With the pair ten times narrower the well-to-
+  output feedthrough through the pair's capacitances holds the gain near 6 from 1 to 10 MHz,
+  so the last unity-gain crossing lay at 220 MHz (the ota1 bench's own gbw_mhz read 174 MHz).
+  The fitted summing-node capacitance came out at 900 pF and the model failed for the wrong
+  reason. Fix: the GBW is the gain-bandwidth product over the single-pole region (gain between
+  10 and a tenth of its DC value), and the bench stops when the fit gives more than four times
+  Ci1 at the summing node.

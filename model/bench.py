@@ -49,13 +49,14 @@ def parameters_from(raw, temperature):
     offset = fit.worst_offset(raw["offsets"])
 
     # The step's time constant is 1 / (2 pi beta GBW), which gives the summing node's own
-    # capacitance (wells, pair and switches) beside Cs1 and Ci1.
+    # capacitance beside Cs1 and Ci1. It is an effective value: the wells, the pair and the
+    # switches, and the OTA's second pole, which slows the step beyond the single pole.
     cs1, ci1 = capacitance["cs1"], capacitance["ci1"]
     beta = 1.0 / (2 * math.pi * gbw * step["tau"])
     cp = max(ci1 / beta - ci1 - cs1, 0.0)
-    if cp > ci1:
+    if cp > 4 * ci1:
         raise BenchError(f"the step's time constant {step['tau'] * 1e9:.3g} ns and GBW {gbw / 1e6:.3g} MHz "
-                         f"give {cp * 1e12:.3g} pF at the summing node, more than Ci1")
+                         f"give {cp * 1e12:.3g} pF at the summing node, more than four times Ci1")
     beta1 = ci1 / (cs1 + cp + ci1)
     beta2 = capacitance["ci2"] / (capacitance["cs2"] + capacitance["cr2"] + cp + capacitance["ci2"])
 

@@ -130,3 +130,29 @@ def ones_density(parameters, vin, clocks, folder, skip=0):
     vvp = build(parameters, folder)
     bits, _ = run(vvp, Path(folder) / "density_bits.txt", clocks + skip, dc=vin)
     return float(np.mean(bits[skip:]))
+
+
+def main(argv=None):
+    import argparse
+    import json
+    import sys
+
+    parser = argparse.ArgumentParser(description="Ones density of the loop model at a DC input.")
+    parser.add_argument("parameters", help="parameters.json written by the model bench")
+    parser.add_argument("--vin", type=float, required=True, help="differential input, V")
+    parser.add_argument("--clocks", type=int, default=256)
+    parser.add_argument("--skip", type=int, default=24, help="clocks from the release to the first counted bit")
+    parser.add_argument("--folder", default="build/model_density")
+    arguments = parser.parse_args(argv)
+    try:
+        parameters = json.loads(Path(arguments.parameters).read_text())
+        density = ones_density(parameters, arguments.vin, arguments.clocks, arguments.folder, arguments.skip)
+    except (OSError, ValueError, ModelError, bitstream.BitstreamError) as error:
+        print(f"realnumber: {error}", file=sys.stderr)
+        return 1
+    print(f"ones_density = {density:.6f}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
