@@ -36,6 +36,7 @@ module integrator #(
     localparam int  POLES = 12;             // flicker: one-pole sections, half a decade apart
     localparam real LOWEST_POLE = 0.3;      // Hz, below the record's first bin
     localparam real POLE_RATIO = 3.16227766;
+    localparam real UNIT = 1.0e6;           // $dist_normal returns integers
 
     real vo = 0.0;       // differential output
     real charge = 0.0;   // summing-node charge, differential, with the plates' voltages counted apart
@@ -46,13 +47,14 @@ module integrator #(
     integer seed_thermal = SEED;
     integer seed_flicker = SEED + 1000;
     integer seed_ktc = SEED + 2000;
-    localparam real UNIT = 1.0e6;  // $dist_normal returns integers
 
+    // Each section has variance K ln(ratio), so that together they give K/f. The sections
+    // start from a draw of that variance, as the slowest would not settle within a record.
     initial begin
         for (int k = 0; k < POLES; k++) begin
             flicker_pole[k] = $exp(-2.0 * 3.14159265358979 * LOWEST_POLE * POLE_RATIO ** k * PERIOD);
             flicker_drive[k] = $sqrt(FLICKER * $ln(POLE_RATIO) * (1.0 - flicker_pole[k] ** 2));
-            flicker_state[k] = 0.0;
+            flicker_state[k] = $sqrt(FLICKER * $ln(POLE_RATIO)) * $dist_normal(seed_flicker, 0, UNIT) / UNIT;
         end
         vout = 0.0;
     end
@@ -62,8 +64,9 @@ module integrator #(
         return output_voltage / GAIN + CUBIC * output_voltage ** 3;
     endfunction
 
-    // One phase of settling. u is the pair's input plus the static input, which decays as the
-    // summing-node error; the secant of the gm curve keeps the step exact in the linear case.
+    // One phase of settling. The target (pair input plus the static input) decays with the
+    // closed loop's time constant, and the secant of the gm curve keeps each step exact in
+    // the linear case, so a few steps a phase suffice.
     task automatic settle(input real plates, input real total);
         real step, error, pair_input, secant, decay, change, target;
         step = PERIOD / 2.0 / SUBSTEPS;
