@@ -52,7 +52,10 @@ earlier `signoff run` in a working copy, stops included.
 | wake_well_junction (own row) | ≤ 0.3 V | 0.047 V (tt), 0.025 V (ff_hot); the ss_cold run stopped | tt, ss_cold, ff_hot |
 | powerdown_current | ≤ 300 nA | **362 nA, missed** (logic 279 nA, analog 84 nA), read 43 us after enable fell, 0.85 % from the ten clocks before | ff_hot |
 | active_power | ≤ 80 uW | 49.2 uW (logic 0.07 uW) | tt |
-| sndr, dynamic_range, model_agreement | | not built: the model comes later | |
+| sndr | ≥ 70 dB | 73.9 dB (model, `signoff sim`) | ff_hot (tt 74.5, ss_cold 74.6) |
+| dynamic_range | ≥ 76 dB | 81.8 dB (model, `signoff sim`) | ff_hot (tt 82.8, ss_cold 83.0) |
+| sfdr_stretch, sndr_stretch (stretch) | ≥ 85 dBc, ≥ 76 dB | 82.0 dBc and 73.9 dB, missed (model, `signoff sim`) | ff_hot |
+| model_agreement | | not built: the agreement bench comes later | |
 | sequencer_bench, sequencer_reset, flow_* | | not built: the logic's bench and flow come later | |
 
 Other figures of the CI run: integrator swings at most 0.37 V (OTA1) and 0.23 V (OTA2)
@@ -63,9 +66,54 @@ in-band noise referred to the wells 7.2e-10 to 7.5e-10 V² (an estimate from .no
 devices are silent in transient, against a budget of 1.2e-9 V²); bias and OTA supply current
 40.7 uA at tt.
 
-Offsets that the model will need, from `signoff sim` at tt with 8 mismatch samples (the
-kit's mismatch libraries): ota1 input-referred, on the drawn ota extracted, mean -1.2 mV,
-sigma 2.0 mV, worst -4.9 mV; comparator, mean -0.7 mV, sigma 4.2 mV, worst -5.7 mV.
+Offsets from `signoff sim` at tt with 8 mismatch samples (the kit's mismatch libraries):
+ota1 input-referred, on the drawn ota extracted, mean -1.2 mV, sigma 2.0 mV, worst -4.9 mV;
+comparator, mean -0.7 mV, sigma 4.2 mV, worst -5.7 mV.
+
+### The loop model
+
+The model rows come from the `model` bench of `signoff/mica_delta.toml`, a command bench
+(`model/bench.py`) that runs once a corner. It simulates the blocks on the schematic through
+signoff's header and netlist, fits the real-number SystemVerilog model of the loop
+(`model/mica_delta_model.sv` around `rtl/sequencer.sv`, with `model/integrator.sv` and
+`model/comparator_model.sv`), runs it in Icarus and computes the spectra with
+`model/spectrum.py`. The block simulations reuse the circuits of `benches/ota1.sp` and
+`benches/comparator.sp`:
+
+- the ota in its integrating-phase feedback and load: DC transfer (gain, third-order term,
+  output swing where the incremental gain has fallen tenfold), AC gain (gain-bandwidth
+  product), a full-scale reference step (largest rate and settling time constant, which
+  gives the summing node's effective capacitance), the pair's current against its well
+  voltage (tanh fit) and, in a deck of its own, .noise at the wells (thermal floor and 1/f
+  coefficient);
+- the loop capacitors as built from the capacitor arrays of `design/mica_delta.spice`, by AC
+  at the corner;
+- eight comparators in one deck with the kit's mismatch section, seed 1, each offset found
+  by bisection; the model takes the worst, untrimmed.
+
+The model samples noise from fixed seeds: kT/C of every sampling capacitor in both phases,
+the OTA's thermal noise sampled through the closed loop's noise bandwidth, and flicker noise
+from twelve one-pole sections. Devices are silent in transient, so the in-band noise is an
+estimate from .noise and kT/C, and the bench prints it as such (noise_inband_v2). SNDR and
+SFDR come from a -6 dBFS tone at 191.4 Hz over 65536 samples with a Hann window in the
+1 kHz band. The dynamic range comes from a sweep of 12 amplitudes from -100 to -3 dBFS,
+16384 samples each, as the mean of SNDR minus input level over the noise-limited points
+(at most -20 dBFS, SNDR 6 to 60 dB), which is full scale over the input whose SNDR is 0 dB.
+
+Figures of `signoff sim signoff/mica_delta.toml model` at each corner (model, from schematic
+block simulations):
+
+| corner | SNDR (dB) | SFDR (dBc) | DR (dB) | gain (dB) | GBW (MHz) | in-band noise estimate (V²) | comparator offset (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | 74.5 | 82.3 | 82.8 | 61.8 | 2.34 | 1.05e-9 | -17.0 |
+| ss_cold | 74.6 | 82.7 | 83.0 | 63.3 | 1.72 | 0.84e-9 | -18.9 |
+| ff_hot | 73.9 | 82.0 | 81.8 | 58.7 | 3.24 | 1.34e-9 | -15.2 |
+
+A bench takes about 80 s of wall time and two minutes of CPU on two cores, most of it the
+comparators' mismatch deck. The stretch rows miss: the flicker noise of the first OTA keeps
+SNDR near 74 dB, as the plan foresaw, and the largest in-band spur lies 82 dB below the tone.
+`python3 -m model.realnumber PARAMETERS.json --vin V --clocks N` gives the model's ones
+density at a DC input from the parameters that a model bench wrote in its run folder.
 
 What is missing, and why, stands in `signoff/pending`. Most of it comes from ngspice stopping
 with 'timestep too small' within a few nanoseconds of a clock edge (design review V3): the
@@ -167,6 +215,7 @@ deliberate test bug.
 |---|---|---|
 | `tests/faults/no_startup.patch`: the bias start-up removed | signoff/mica_delta.toml | bias_startup (startup bench) |
 | `tests/faults/dropped_row_tie.patch`: the substrate ties of the NMOS rows dropped | signoff/ota.toml | the kit's DRC (LU.b) |
+| `tests/faults/narrow_pair.patch`: the ota's input pair 15 um wide instead of 150 um | signoff/mica_delta.toml | sndr (model bench) |
 
 ## Layout of the repository
 
@@ -176,7 +225,7 @@ deliberate test bug.
 | rtl | the sequencer |
 | benches | ngspice decks, the whole-circuit harness and the bitstream post script |
 | layout | the drawing script of the ota, its rule script and its plot |
-| model | bitstream reading, spectrum analysis, the ideal loop and the spectrum plot |
+| model | the real-number loop model, its block simulations and fits, the model bench, bitstream reading, spectrum analysis, the ideal loop and the spectrum plot |
 | sizing | gm/ID and delay table generators with their tables |
 | flow | synthesis of the sequencer to kit cells and its SPICE writer |
 | crossings | the crossing corners and their runner |
