@@ -217,6 +217,11 @@ deliberate test bug.
 | `tests/faults/dropped_row_tie.patch`: the substrate ties of the NMOS rows dropped | signoff/ota.toml | the kit's DRC (LU.b) |
 | `tests/faults/narrow_pair.patch`: the ota's input pair 15 um wide instead of 150 um | signoff/mica_delta.toml | sndr (model bench) |
 
+The narrow pair raises the flicker noise at the wells about sevenfold (in-band estimate
+4.8e-9 V² against 1.05e-9). Applied to a copy of the project, the model bench at tt gave an
+SNDR of 68.5 dB (`signoff sim signoff/mica_delta.toml model --corner tt` in the copy, model
+from schematic block simulations), so sndr fails. Its dynamic range of 76.6 dB still passed.
+
 ## Layout of the repository
 
 | folder | holds |
