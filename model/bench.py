@@ -45,31 +45,32 @@ def parameters_from(raw, temperature):
     pair = fit.gm_curve(raw["gm"]["v-sweep"], raw["gm"]["difference"])
     gbw = fit.gain_bandwidth(raw["ac"]["frequency"], raw["ac"]["gain"])
     step = fit.step_response(raw["step"]["time"], raw["step"]["vod"], blocks.STEP_START)
+    gbw2 = fit.gain_bandwidth(raw["ac2"]["frequency"], raw["ac2"]["gain"])
+    step2 = fit.step_response(raw["step2"]["time"], raw["step2"]["vod"], blocks.STEP_START)
     noise = fit.noise_floor(raw["noise"]["frequency"], raw["noise"]["inoise_spectrum"])
     offset = fit.worst_offset(raw["offsets"])
 
-    # The step's time constant is 1 / (2 pi beta GBW), which gives the summing node's own
-    # capacitance beside Cs1 and Ci1. It is an effective value: the wells, the pair and the
-    # switches, and the OTA's second pole, which slows the step beyond the single pole.
+    # Each step's time constant is 1 / (2 pi beta GBW), which gives the summing node's own
+    # capacitance beside the loop capacitors. It is an effective value: the wells, the pair
+    # and the switches, and the OTA's second pole, which slows the step beyond the single pole.
     cs1, ci1 = capacitance["cs1"], capacitance["ci1"]
-    beta = 1.0 / (2 * math.pi * gbw * step["tau"])
-    cp = max(ci1 / beta - ci1 - cs1, 0.0)
-    if cp > 4 * ci1:
-        raise BenchError(f"the step's time constant {step['tau'] * 1e9:.3g} ns and GBW {gbw / 1e6:.3g} MHz "
-                         f"give {cp * 1e12:.3g} pF at the summing node, more than four times Ci1")
-    beta1 = ci1 / (cs1 + cp + ci1)
-    beta2 = capacitance["ci2"] / (capacitance["cs2"] + capacitance["cr2"] + cp + capacitance["ci2"])
+    cs2, cr2, ci2 = capacitance["cs2"], capacitance["cr2"], capacitance["ci2"]
+    cp1 = summing_node(step["tau"], gbw, ci1, cs1 + ci1, "first")
+    cp2 = summing_node(step2["tau"], gbw2, ci2, cs2 + cr2 + ci2, "second")
+    beta1 = ci1 / (cs1 + cp1 + ci1)
+    beta2 = ci2 / (cs2 + cr2 + cp2 + ci2)
 
     # Thermal noise sampled through the closed loop's noise bandwidth, (pi/2) beta GBW
     thermal1 = math.sqrt(noise["thermal"] * math.pi / 2 * beta1 * gbw)
-    thermal2 = math.sqrt(noise["thermal"] * math.pi / 2 * beta2 * gbw)
+    thermal2 = math.sqrt(noise["thermal"] * math.pi / 2 * beta2 * gbw2)
 
     parameters = {
-        "ideal": 0, "cs1": cs1, "ci1": ci1, "cs2": capacitance["cs2"], "cr2": capacitance["cr2"],
-        "ci2": capacitance["ci2"], "cp": cp, "gain": transfer["gain"], "cubic": transfer["cubic"],
-        "gbw": gbw, "vlin": pair["vlin"], "slew": step["slew"], "clip_high": transfer["clip_high"],
-        "clip_low": transfer["clip_low"], "thermal1": thermal1, "thermal2": thermal2,
-        "flicker": noise["flicker"], "offset": offset, "temperature": temperature, "seed": SEED,
+        "ideal": 0, "cs1": cs1, "ci1": ci1, "cs2": cs2, "cr2": cr2, "ci2": ci2, "cp1": cp1, "cp2": cp2,
+        "gain": transfer["gain"], "cubic": transfer["cubic"], "gbw1": gbw, "gbw2": gbw2,
+        "vlin": pair["vlin"], "slew1": step["slew"], "slew2": step2["slew"],
+        "clip_high": transfer["clip_high"], "clip_low": transfer["clip_low"],
+        "thermal1": thermal1, "thermal2": thermal2, "flicker": noise["flicker"], "offset": offset,
+        "temperature": temperature, "seed": SEED,
     }
 
     # In-band noise at the input, an estimate: kT/C of Cs1 in both phases, the OTA's sampled
@@ -79,18 +80,29 @@ def parameters_from(raw, temperature):
     thermal = thermal1 ** 2 / (RATE / 2 / BAND)
     flicker = noise["flicker"] * math.log(BAND / (RATE / TONE_SAMPLES))
     figures = {
-        "gain_db": 20 * math.log10(transfer["gain"]), "gbw_mhz": gbw / 1e6,
-        "slew_v_per_us": step["slew"] / 1e6, "tau_ns": step["tau"] * 1e9, "vlin_v": pair["vlin"],
+        "gain_db": 20 * math.log10(transfer["gain"]), "gbw_mhz": gbw / 1e6, "gbw2_mhz": gbw2 / 1e6,
+        "slew_v_per_us": step["slew"] / 1e6, "slew2_v_per_us": step2["slew"] / 1e6,
+        "tau_ns": step["tau"] * 1e9, "tau2_ns": step2["tau"] * 1e9, "vlin_v": pair["vlin"],
         "clip_high_v": transfer["clip_high"], "clip_low_v": transfer["clip_low"],
-        "cp_pf": cp * 1e12, "cs1_pf": cs1 * 1e12, "ci1_pf": ci1 * 1e12,
-        "cs2_pf": capacitance["cs2"] * 1e12, "cr2_pf": capacitance["cr2"] * 1e12,
-        "ci2_pf": capacitance["ci2"] * 1e12,
+        "cp1_pf": cp1 * 1e12, "cp2_pf": cp2 * 1e12, "cs1_pf": cs1 * 1e12, "ci1_pf": ci1 * 1e12,
+        "cs2_pf": cs2 * 1e12, "cr2_pf": cr2 * 1e12, "ci2_pf": ci2 * 1e12,
         "noise_floor_v2_hz": noise["thermal"], "flicker_corner_hz": noise["corner"],
         "offset_mv": offset * 1e3,
         "noise_ktc_v2": ktc, "noise_thermal_v2": thermal, "noise_flicker_v2": flicker,
         "noise_inband_v2": ktc + thermal + flicker,
     }
     return parameters, figures
+
+
+def summing_node(tau, gbw, integrating, others, name):
+    """Summing-node capacitance that a single pole of time constant tau needs, beside the
+    integrating capacitor and the others attached in the integrating phase."""
+    beta = 1.0 / (2 * math.pi * gbw * tau)
+    capacitance = max(integrating / beta - others, 0.0)
+    if capacitance > 4 * others:
+        raise BenchError(f"the {name} integrator's step ({tau * 1e9:.3g} ns) and GBW ({gbw / 1e6:.3g} MHz) "
+                         f"give {capacitance * 1e12:.3g} pF at the summing node, more than four times its own capacitors")
+    return capacitance
 
 
 # SPECTRA

@@ -140,8 +140,9 @@ def noise_deck(header, netlist):
     return "\n".join(lines) + "\n"
 
 
-def ota_deck(header, netlist):
-    circuit = circuit_of("ota1.sp", netlist)
+def stepped_circuit(bench, netlist):
+    """The circuit of an ota bench with its references swapped at STEP_START."""
+    circuit = circuit_of(bench, netlist)
     stepped = 0
     for index, line in enumerate(circuit):
         words = line.split()
@@ -152,7 +153,26 @@ def ota_deck(header, netlist):
                               f"{STEP_START + 2e-9} {other})")
             stepped += 1
     if stepped != 2:
-        raise BlockError("ota1.sp: the reference sources vrefp and vrefn were not found")
+        raise BlockError(f"{bench}: the reference sources vrefp and vrefn were not found")
+    return circuit
+
+
+def second_deck(header, netlist):
+    """The second integrator's AC gain and reference step, from the circuit of ota2.sp."""
+    lines = ["model characterisation of the second integrator, from the circuit of ota2.sp",
+             f".include {header}", f".include {netlist}"] + stepped_circuit("ota2.sp", netlist)
+    lines += ["", ".control", "set wr_singlescale", "set wr_vecnames",
+              "ac dec 20 1 1g",
+              "let gain = abs((v(outp_o) - v(outn_o))/(v(wp) - v(wn)))",
+              "wrdata ac.txt gain",
+              f"tran 2n {STEP_START + 3e-6}",
+              "let vod = v(outp_o) - v(outn_o)", "wrdata step.txt vod",
+              "echo \"figure done = 1\"", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def ota_deck(header, netlist):
+    circuit = stepped_circuit("ota1.sp", netlist)
     arrays = capacitor_arrays()
     lines = [f"model characterisation of the ota, from the circuit of ota1.sp",
              f".include {header}", f".include {netlist}",
@@ -321,14 +341,15 @@ def simulate(header, netlist, folder, timeout=900):
     """Run the ota and comparator decks side by side; return their curves and figures."""
     folder = Path(folder)
     ota_folder, noise_folder = folder / "ota", folder / "noise"
-    comparator_folder = folder / "comparator"
+    second_folder, comparator_folder = folder / "second", folder / "comparator"
     decks = {ota_folder: ota_deck(header, netlist), noise_folder: noise_deck(header, netlist),
+             second_folder: second_deck(header, netlist),
              comparator_folder: comparator_deck(mismatch_header(header), netlist)}
 
-    # The comparator's run is the longest, so the two ota runs follow each other beside it.
+    # The comparator's run is the longest, so the ota runs follow each other beside it.
     comparator = start(comparator_folder, decks[comparator_folder])
     failures, figures = [], {}
-    for run_folder in (ota_folder, noise_folder):
+    for run_folder in (ota_folder, noise_folder, second_folder):
         try:
             figures[run_folder.name] = finish(run_folder, start(run_folder, decks[run_folder]), timeout)
         except BlockError as error:
@@ -359,6 +380,8 @@ def simulate(header, netlist, folder, timeout=900):
         "transfer": read_table(ota_folder / "transfer.txt", ["v-sweep", "vid", "vod"]),
         "gm": read_table(ota_folder / "gm.txt", ["v-sweep", "difference"]),
         "step": read_table(ota_folder / "step.txt", ["time", "vod"]),
+        "ac2": read_table(second_folder / "ac.txt", ["frequency", "gain"]),
+        "step2": read_table(second_folder / "step.txt", ["time", "vod"]),
         "capacitance": capacitance,
         "offsets": offsets,
         "stage1_v": figures["ota"].get("stage1_v"),

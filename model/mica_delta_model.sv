@@ -8,12 +8,15 @@ module mica_delta_model #(
     parameter real CS2 = 0.25e-12,
     parameter real CR2 = 0.125e-12,
     parameter real CI2 = 0.5e-12,
-    parameter real CP = 1.0e-12,        // summing node, per side (fitted from the step)
+    parameter real CP1 = 1.0e-12,       // summing nodes, per side (fitted from each step)
+    parameter real CP2 = 1.0e-12,
     parameter real GAIN = 1.0e3,        // OTA DC gain (DC transfer)
     parameter real CUBIC = 0.0,         // V^-2 (DC transfer)
-    parameter real GBW = 1.0e6,         // Hz (AC)
+    parameter real GBW1 = 1.0e6,        // Hz (AC, each OTA in its own feedback and load)
+    parameter real GBW2 = 1.0e6,
     parameter real VLIN = 0.5,          // V (gm curve)
-    parameter real SLEW = 1.0e6,        // V/s (step)
+    parameter real SLEW1 = 1.0e6,       // V/s (each integrator's step)
+    parameter real SLEW2 = 1.0e6,
     parameter real CLIP_HIGH = 0.6,     // V (DC transfer)
     parameter real CLIP_LOW = -0.6,
     parameter real THERMAL1 = 0.0,      // V rms a sample at the wells (.noise and the phi2 bandwidth)
@@ -51,9 +54,9 @@ module mica_delta_model #(
 
     // FIRST INTEGRATOR
     integrator #(
-        .IDEAL(IDEAL), .SHARED(1'b1), .CS(CS1), .CR(CS1), .CI(CI1), .CP(CP),
+        .IDEAL(IDEAL), .SHARED(1'b1), .CS(CS1), .CR(CS1), .CI(CI1), .CP(CP1),
         .GAIN_IN(0.25), .GAIN_REF(0.25), .VREF(VREF),
-        .GAIN(GAIN), .CUBIC(CUBIC), .GBW(GBW), .VLIN(VLIN), .SLEW(SLEW),
+        .GAIN(GAIN), .CUBIC(CUBIC), .GBW(GBW1), .VLIN(VLIN), .SLEW(SLEW1),
         .CLIP_HIGH(CLIP_HIGH), .CLIP_LOW(CLIP_LOW),
         .THERMAL(THERMAL1), .FLICKER(FLICKER), .TEMPERATURE(TEMPERATURE),
         .PERIOD(PERIOD), .SEED(SEED)
@@ -63,9 +66,9 @@ module mica_delta_model #(
 
     // SECOND INTEGRATOR
     integrator #(
-        .IDEAL(IDEAL), .SHARED(1'b0), .CS(CS2), .CR(CR2), .CI(CI2), .CP(CP),
+        .IDEAL(IDEAL), .SHARED(1'b0), .CS(CS2), .CR(CR2), .CI(CI2), .CP(CP2),
         .GAIN_IN(0.5), .GAIN_REF(0.25), .VREF(VREF),
-        .GAIN(GAIN), .CUBIC(CUBIC), .GBW(GBW), .VLIN(VLIN), .SLEW(SLEW),
+        .GAIN(GAIN), .CUBIC(CUBIC), .GBW(GBW2), .VLIN(VLIN), .SLEW(SLEW2),
         .CLIP_HIGH(CLIP_HIGH), .CLIP_LOW(CLIP_LOW),
         .THERMAL(THERMAL2), .FLICKER(FLICKER), .TEMPERATURE(TEMPERATURE),
         .PERIOD(PERIOD), .SEED(SEED + 7)

@@ -17,8 +17,9 @@ SOURCES = [ROOT / "model" / "model_tb.sv", ROOT / "model" / "mica_delta_model.sv
 # name in the parameter set, macro of the testbench
 PARAMETERS = {
     "ideal": "MODEL_IDEAL", "cs1": "MODEL_CS1", "ci1": "MODEL_CI1", "cs2": "MODEL_CS2",
-    "cr2": "MODEL_CR2", "ci2": "MODEL_CI2", "cp": "MODEL_CP", "gain": "MODEL_GAIN",
-    "cubic": "MODEL_CUBIC", "gbw": "MODEL_GBW", "vlin": "MODEL_VLIN", "slew": "MODEL_SLEW",
+    "cr2": "MODEL_CR2", "ci2": "MODEL_CI2", "cp1": "MODEL_CP1", "cp2": "MODEL_CP2",
+    "gain": "MODEL_GAIN", "cubic": "MODEL_CUBIC", "gbw1": "MODEL_GBW1", "gbw2": "MODEL_GBW2",
+    "vlin": "MODEL_VLIN", "slew1": "MODEL_SLEW1", "slew2": "MODEL_SLEW2",
     "clip_high": "MODEL_CLIP_HIGH", "clip_low": "MODEL_CLIP_LOW", "thermal1": "MODEL_THERMAL1",
     "thermal2": "MODEL_THERMAL2", "flicker": "MODEL_FLICKER", "offset": "MODEL_OFFSET",
     "temperature": "MODEL_TEMPERATURE", "seed": "MODEL_SEED",
@@ -26,7 +27,8 @@ PARAMETERS = {
 
 # Every impairment off: the loop coefficients alone, as model/loop.py
 IDEAL = {"ideal": 1, "cs1": 1e-12, "ci1": 4e-12, "cs2": 0.25e-12, "cr2": 0.125e-12, "ci2": 0.5e-12,
-         "cp": 0.0, "gain": 1e9, "cubic": 0.0, "gbw": 1e12, "vlin": 1e3, "slew": 1e15,
+         "cp1": 0.0, "cp2": 0.0, "gain": 1e9, "cubic": 0.0, "gbw1": 1e12, "gbw2": 1e12, "vlin": 1e3,
+         "slew1": 1e15, "slew2": 1e15,
          "clip_high": 1e3, "clip_low": -1e3, "thermal1": 0.0, "thermal2": 0.0, "flicker": 0.0,
          "offset": 0.0, "temperature": 27.0, "seed": 1}
 

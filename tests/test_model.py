@@ -250,8 +250,9 @@ def test_model_with_every_impairment_off_gives_the_ideal_loop_bits(tmp_path, nam
 
 @needs_icarus
 def test_model_with_impairments_moves_the_bits_and_keeps_the_density(tmp_path):
-    parameters = dict(realnumber.IDEAL, ideal=0, cp=0.9e-12, gain=1200.0, gbw=1.5e6, vlin=0.54,
-                      slew=3e6, clip_high=0.8, clip_low=-0.8, thermal1=2e-4, thermal2=2e-4,
+    parameters = dict(realnumber.IDEAL, ideal=0, cp1=0.9e-12, cp2=0.9e-12, gain=1200.0, gbw1=1.5e6,
+                      gbw2=1.5e6, vlin=0.54,
+                      slew1=3e6, slew2=3e6, clip_high=0.8, clip_low=-0.8, thermal1=2e-4, thermal2=2e-4,
                       flicker=9e-11, offset=-5e-3)
     density = realnumber.ones_density(parameters, 0.25, 2048, tmp_path, skip=24)
     ideal = realnumber.ones_density(realnumber.IDEAL, 0.25, 2048, tmp_path / "ideal", skip=24)
@@ -270,8 +271,8 @@ def test_short_model_record_fails(tmp_path):
 
 def test_missing_model_parameter_fails(tmp_path):
     parameters = dict(realnumber.IDEAL)
-    del parameters["gbw"]
-    with pytest.raises(realnumber.ModelError, match="missing: gbw"):
+    del parameters["gbw1"]
+    with pytest.raises(realnumber.ModelError, match="missing: gbw1"):
         realnumber.write_parameters(parameters, tmp_path)
 
 
