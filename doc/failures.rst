@@ -294,3 +294,10 @@ Loop model
   reason. Fix: the GBW is the gain-bandwidth product over the single-pole region (gain between
   10 and a tenth of its DC value), and the bench stops when the fit gives more than four times
   Ci1 at the summing node.
+- **Second integrator swung to 0.45 V in the model at ss_cold.** The summing-node
+  capacitance fitted from the first integrator's step (6.5 pF, which also carries the OTA's
+  second pole) was used for both integrators. Beside Ci2 of 0.55 pF it left the second loop's
+  time constant at 1.25 us in a 1.95 us phase, so the second integrator settled to within 21 %
+  only and the -6 dBFS tone swung OTA2 to 0.45 V against 0.26 V in the ideal loop. Fix: the
+  second integrator gets its own GBW, rate and summing node from a reference step in the
+  circuit of ``benches/ota2.sp``, which gives 1.8 pF and 0.28 V at ss_cold.

@@ -1,9 +1,4 @@
-"""Block simulations that the loop model is fitted from, in ngspice at one corner.
-
-The decks reuse the circuits of benches/ota1.sp and benches/comparator.sp and add their own
-analyses. Cells come from the netlist that signoff writes for the bench, models and options
-from its header.
-"""
+"""Block simulations at one corner for the loop model, on the circuits of the block benches."""
 
 import math
 import os

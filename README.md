@@ -77,8 +77,8 @@ The model rows come from the `model` bench of `signoff/mica_delta.toml`, a comma
 signoff's header and netlist, fits the real-number SystemVerilog model of the loop
 (`model/mica_delta_model.sv` around `rtl/sequencer.sv`, with `model/integrator.sv` and
 `model/comparator_model.sv`), runs it in Icarus and computes the spectra with
-`model/spectrum.py`. The block simulations reuse the circuits of `benches/ota1.sp` and
-`benches/comparator.sp`:
+`model/spectrum.py`. The block simulations reuse the circuits of `benches/ota1.sp`,
+`benches/ota2.sp` and `benches/comparator.sp`:
 
 - the ota in its integrating-phase feedback and load: DC transfer (gain, third-order term,
   output swing where the incremental gain has fallen tenfold), AC gain (gain-bandwidth
@@ -86,6 +86,8 @@ signoff's header and netlist, fits the real-number SystemVerilog model of the lo
   gives the summing node's effective capacitance), the pair's current against its well
   voltage (tanh fit) and, in a deck of its own, .noise at the wells (thermal floor and 1/f
   coefficient);
+- the second OTA in its own feedback and load: AC gain and a reference step, for its own
+  gain-bandwidth product, largest rate and summing node;
 - the loop capacitors as built from the capacitor arrays of `design/mica_delta.spice`, by AC
   at the corner;
 - eight comparators in one deck with the kit's mismatch section, seed 1, each offset found
