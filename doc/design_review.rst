@@ -26,7 +26,7 @@ table.
      - breaks a row
      - b1 = a1 = 0.25 (Ci1 4 pF), c1 = 0.5, a2 = 0.25 with a separate Cr2.
      - ``tests/test_spectrum.py`` (ideal loop: OTA1 0.34 V, OTA2 0.26 V, 84.7 dB);
-       dc and tone print ``swing1_v`` and ``swing2_v``. dc (signoff run of 25 December): at most 0.37 V (OTA1) and 0.23 V (OTA2) at vin = ±0.25 V, every corner, and 0.39 V and 0.26 V in the mismatch samples; the tone does not finish within its limit and prints no swing. The model bench prints the swings of its -6 dBFS tone (``signoff sim``, model): 0.34 to 0.43 V (OTA1) and 0.27 to 0.45 V (OTA2), the largest at ss_cold, inside the fitted output swing of 0.61 V there.
+       dc and tone print ``swing1_v`` and ``swing2_v``. dc (signoff run of 25 December): at most 0.37 V (OTA1) and 0.23 V (OTA2) at vin = ±0.25 V, every corner, and 0.39 V and 0.26 V in the mismatch samples; the tone does not finish within its limit and prints no swing. The model bench prints the swings of its -6 dBFS tone (``signoff sim``, model): at most 0.34 V (OTA1) and 0.28 V (OTA2) at every corner.
    * - R2
      - The phi2 reference step kicks the wells while the shared source stays, so a forward
        rest bias adds to the kick past 0.3 V.
@@ -40,7 +40,7 @@ table.
      - breaks two rows
      - Pair of at least 500 um2 a device (750 um2 built); noise budget 1.2e-9 V2.
      - ota1 runs ``.noise`` and prints ``noise_inband_v2`` (an estimate). CI run: 7.2e-10 to 7.5e-10 V2 over the three corners (estimate), against 1.2e-9 V2.
-       The model bench fits its flicker noise from the same circuit's ``.noise`` (rows sndr and dynamic_range). ``signoff sim`` of the model at each corner: in-band estimate 0.84e-9 to 1.34e-9 V2, SNDR 73.9 to 74.6 dB, DR 81.8 to 83.0 dB (model); the planted narrow pair (``tests/faults/narrow_pair.patch``) gives 4.8e-9 V2 and 68.5 dB at tt.
+       The model bench fits its flicker noise from the same circuit's ``.noise`` (rows sndr and dynamic_range). ``signoff sim`` of the model at each corner: in-band estimate 0.84e-9 to 1.34e-9 V2, SNDR 73.7 to 75.6 dB, DR 81.9 to 83.6 dB (model); the planted narrow pair (``tests/faults/narrow_pair.patch``) gives 4.8e-9 V2 and 68.5 dB at tt.
    * - R4
      - A CMFB acting on the second stage alone leaves the first stage's output to the
        balance of tail and load currents.

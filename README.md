@@ -52,9 +52,9 @@ earlier `signoff run` in a working copy, stops included.
 | wake_well_junction (own row) | ≤ 0.3 V | 0.047 V (tt), 0.025 V (ff_hot); the ss_cold run stopped | tt, ss_cold, ff_hot |
 | powerdown_current | ≤ 300 nA | **362 nA, missed** (logic 279 nA, analog 84 nA), read 43 us after enable fell, 0.85 % from the ten clocks before | ff_hot |
 | active_power | ≤ 80 uW | 49.2 uW (logic 0.07 uW) | tt |
-| sndr | ≥ 70 dB | 73.9 dB (model, `signoff sim`) | ff_hot (tt 74.5, ss_cold 74.6) |
-| dynamic_range | ≥ 76 dB | 81.8 dB (model, `signoff sim`) | ff_hot (tt 82.8, ss_cold 83.0) |
-| sfdr_stretch, sndr_stretch (stretch) | ≥ 85 dBc, ≥ 76 dB | 82.0 dBc and 73.9 dB, missed (model, `signoff sim`) | ff_hot |
+| sndr | ≥ 70 dB | 73.7 dB (model, `signoff sim`) | ff_hot (tt 74.7, ss_cold 75.6) |
+| dynamic_range | ≥ 76 dB | 81.9 dB (model, `signoff sim`) | ff_hot (tt 82.8, ss_cold 83.6) |
+| sfdr_stretch, sndr_stretch (stretch) | ≥ 85 dBc, ≥ 76 dB | 82.0 dBc and 73.7 dB, missed (model, `signoff sim`) | ff_hot |
 | model_agreement | | not built: the agreement bench comes later | |
 | sequencer_bench, sequencer_reset, flow_* | | not built: the logic's bench and flow come later | |
 
@@ -107,11 +107,14 @@ block simulations):
 
 | corner | SNDR (dB) | SFDR (dBc) | DR (dB) | gain (dB) | GBW (MHz) | in-band noise estimate (V²) | comparator offset (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | 74.5 | 82.3 | 82.8 | 61.8 | 2.34 | 1.05e-9 | -17.0 |
-| ss_cold | 74.6 | 82.7 | 83.0 | 63.3 | 1.72 | 0.84e-9 | -18.9 |
-| ff_hot | 73.9 | 82.0 | 81.8 | 58.7 | 3.24 | 1.34e-9 | -15.2 |
+| tt | 74.7 | 82.3 | 82.8 | 61.8 | 2.34 | 1.05e-9 | -17.0 |
+| ss_cold | 75.6 | 82.7 | 83.6 | 63.3 | 1.72 | 0.84e-9 | -18.9 |
+| ff_hot | 73.7 | 82.0 | 81.9 | 58.7 | 3.24 | 1.34e-9 | -15.2 |
 
-A bench takes about 80 s of wall time and two minutes of CPU on two cores, most of it the
+The -6 dBFS tone swings OTA1 to at most 0.34 V and OTA2 to 0.26 to 0.28 V differential,
+as in the ideal loop.
+
+A bench takes about 85 s of wall time and two minutes of CPU on two cores, most of it the
 comparators' mismatch deck. The stretch rows miss: the flicker noise of the first OTA keeps
 SNDR near 74 dB, as the plan foresaw, and the largest in-band spur lies 82 dB below the tone.
 `python3 -m model.realnumber PARAMETERS.json --vin V --clocks N` gives the model's ones
@@ -222,7 +225,7 @@ deliberate test bug.
 The narrow pair raises the flicker noise at the wells about sevenfold (in-band estimate
 4.8e-9 V² against 1.05e-9). Applied to a copy of the project, the model bench at tt gave an
 SNDR of 68.5 dB (`signoff sim signoff/mica_delta.toml model --corner tt` in the copy, model
-from schematic block simulations), so sndr fails. Its dynamic range of 76.6 dB still passed.
+from schematic block simulations), so sndr fails. Its dynamic range of 76.5 dB still passed.
 
 ## Layout of the repository
 
