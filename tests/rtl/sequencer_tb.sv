@@ -1,104 +1,131 @@
-// Self-checking testbench of the sequencer: power-up under rst_n and short enable drops.
+// Self-checking testbench of the sequencer against a reference of the wake sequence.
 `timescale 1ns / 1ps
 
 module sequencer_tb;
 
-    localparam real PERIOD = 3906.25;
+    localparam real PERIOD = 3906.25;  // 256 kHz
+    localparam int SYNC_EDGES = 2;
+    localparam int RELEASE_EDGES = SYNC_EDGES + 8;
+    localparam int READY_EDGES = SYNC_EDGES + 32;
 
     logic clk = 1'b0;
-    logic enable = 1'b0;
+    logic enable;
     logic rst_n;  // unknown until the supply is up
     logic bias_en, rst_int, clk_en, ready;
-    int   passed = 0;
-    int   failed = 0;
-    int   edges = 0;
-    real  width;
-    string name;
-    real  WIDTHS[6] = '{0.2, 0.5, 0.9, 1.0, 1.5, 2.5};
+    bit   monitoring = 1'b0;
+    int   wake_edges = 0;
+    int   checks = 0;
+    int   failures = 0;
+    real  widths[8] = '{0.2, 0.5, 0.9, 1.0, 1.1, 1.5, 2.0, 2.5};  // periods
+    int   delays[8] = '{1, 2, 3, 9, 10, 33, 34, 40};  // edges after the last wake
 
-    sequencer dut (.*);
+    sequencer dut (
+        .clk    (clk),
+        .enable (enable),
+        .rst_n  (rst_n),
+        .bias_en(bias_en),
+        .rst_int(rst_int),
+        .clk_en (clk_en),
+        .ready  (ready)
+    );
 
     always #(PERIOD / 2) clk = ~clk;
-    always @(posedge clk) edges++;
 
-    task automatic check(input bit condition, input string what);
-        if (condition) passed++;
-        else begin
-            failed++;
-            $display("FAIL at %0t ns: %s", $time, what);
+    // REFERENCE
+    // Any low pulse of enable or rst_n, however short, clears the sequencer at once, and the
+    // wake restarts from the pulse's end. Only the rising edge passes the two-flop
+    // synchroniser, so no pulse is too short to see. Clock 8 and clock 32 are counted from
+    // the synchronised enable, which makes them the 10th and 34th rising edges after the wake.
+    always @(posedge clk) if (enable === 1'b1 && rst_n === 1'b1) wake_edges++;
+    always @(enable, rst_n) if (enable !== 1'b1 || rst_n !== 1'b1) wake_edges = 0;
+
+    function automatic logic [3:0] expected();
+        bit awake;
+        awake = enable === 1'b1 && rst_n === 1'b1;
+        return {awake, !(awake && wake_edges >= RELEASE_EDGES), awake && wake_edges >= SYNC_EDGES,
+                awake && wake_edges >= READY_EDGES};
+    endfunction
+
+    task automatic check_outputs(input string when);
+        logic [3:0] want;
+        if (!monitoring) return;
+        want = expected();
+        checks++;
+        if ({bias_en, rst_int, clk_en, ready} !== want) begin
+            failures++;
+            $display("FAIL at %0t ns, %s, edge %0d of the wake: bias_en rst_int clk_en ready %b%b%b%b, expected %b",
+                     $realtime, when, wake_edges, bias_en, rst_int, clk_en, ready, want);
         end
     endtask
 
-    task automatic expect_cleared(input string when);
-        check(bias_en === 1'b0 && clk_en === 1'b0 && ready === 1'b0 && rst_int === 1'b1,
-              $sformatf("%s: outputs not cleared (bias_en %b clk_en %b rst_int %b ready %b)",
-                        when, bias_en, clk_en, rst_int, ready));
+    // MONITOR
+    always @(posedge clk) #1 check_outputs("after a rising edge");
+    always @(negedge clk) #1 check_outputs("after a falling edge");
+    always @(enable, rst_n) #1 check_outputs($sformatf("after enable %b rst_n %b", enable, rst_n));
+
+    // Inputs change at odd sixteenths of a period after a rising edge. A change that met a
+    // clock edge would make the outcome a race of the simulator, not a property of the design.
+    task automatic at_phase(input int edges, input int phase);
+        repeat (edges) @(posedge clk);
+        #(PERIOD * (phase + 0.5) / 8.0);
     endtask
 
-    // Counts rising edges from now until ready, and checks the reset release on the way.
-    task automatic expect_wake(input string when);
-        int start;
-        int released;
-        start = edges;
-        released = -1;
-        #1;
-        check(bias_en === 1'b1, {when, ": bias_en not set at once"});
-        check(rst_int === 1'b1 && ready === 1'b0, {when, ": not held in reset"});
-        repeat (40) begin
-            @(posedge clk);
-            #10;
-            if (released < 0 && rst_int === 1'b0) released = edges - start;
-            if (ready === 1'b1) break;
-        end
-        check(ready === 1'b1, {when, ": ready never rose"});
-        check(edges - start >= 33 && edges - start <= 35,
-              $sformatf("%s: ready after %0d clocks, not 33 to 35", when, edges - start));
-        check(released == edges - start - 24,
-              $sformatf("%s: reset released after %0d clocks, ready after %0d", when, released, edges - start));
-        check(clk_en === 1'b1, {when, ": clk_en low while ready"});
-    endtask
+    initial begin
+        #(PERIOD * 20000);
+        $fatal(1, "testbench did not finish");
+    end
 
     initial begin
         // POWER-UP WITH ENABLE HIGH UNDER RST_N
         enable = 1'b1;
-        #0.5 rst_n = 1'b0;
-        #1;
-        check((^{bias_en, rst_int, clk_en, ready}) !== 1'bx,
-              $sformatf("outputs unknown under rst_n: %b", {bias_en, rst_int, clk_en, ready}));
-        expect_cleared("power-up under rst_n");
-        repeat (5) @(posedge clk);
-        expect_cleared("clocks under rst_n");
-        #(PERIOD * 0.3);
+        #(PERIOD * 0.1);
+        monitoring = 1'b1;
+        rst_n = 1'b0;
+        at_phase(6, 2);
         rst_n = 1'b1;
-        expect_wake("rst_n release");
+        at_phase(READY_EDGES + 6, 0);
 
         // ENABLE LOW PULSES
-        for (int phase = 0; phase < 8; phase++) begin
-            for (int index = 0; index < 6; index++) begin
-                width = WIDTHS[index];
-                name = $sformatf("low pulse of %.1f periods at phase %0d/8", width, phase);
-                @(posedge clk);
-                #(PERIOD * phase / 8.0);
+        foreach (widths[index]) begin
+            for (int phase = 0; phase < 8; phase++) begin
+                at_phase(delays[(phase + index) % 8], phase);
                 enable = 1'b0;
-                #1;
-                expect_cleared({name, ", during"});
-                #(PERIOD * width - 1);
-                expect_cleared({name, ", at its end"});
+                #(PERIOD * widths[index]);
                 enable = 1'b1;
-                expect_wake(name);
             end
         end
 
-        // RST_N PULSE WHILE ENABLED
-        #(PERIOD * 0.4);
-        rst_n = 1'b0;
-        #1;
-        expect_cleared("rst_n low while ready");
-        #(PERIOD * 0.7);
-        rst_n = 1'b1;
-        expect_wake("rst_n pulse");
+        // RST_N LOW PULSES
+        for (int index = 0; index < 8; index += 2) begin
+            for (int phase = 0; phase < 8; phase++) begin
+                at_phase(delays[(phase + index + 1) % 8], phase);
+                rst_n = 1'b0;
+                #(PERIOD * widths[index]);
+                rst_n = 1'b1;
+            end
+        end
 
-        $display("sequencer: %0d passed, %0d failed", passed, failed);
+        // OVERLAPPING LOWS
+        at_phase(READY_EDGES + 2, 1);
+        rst_n = 1'b0;
+        at_phase(1, 3);
+        enable = 1'b0;
+        at_phase(2, 5);
+        rst_n = 1'b1;
+        at_phase(READY_EDGES + 2, 7);
+        enable = 1'b1;
+        at_phase(READY_EDGES + 2, 4);
+        enable = 1'b0;
+        at_phase(1, 6);
+        rst_n = 1'b0;
+        at_phase(1, 2);
+        enable = 1'b1;
+        at_phase(3, 0);
+        rst_n = 1'b1;
+        at_phase(READY_EDGES + 6, 0);
+
+        $display("sequencer: %0d checks, %0d failed", checks, failures);
+        $display("failures = %0d", failures);
         $finish;
     end
 
