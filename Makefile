@@ -61,12 +61,13 @@ layout-plot: build/ota.gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot.py -rd gds=$< -rd out=doc/ota_layout.png
 
 # TESTS
-$(BUILD)/sequencer_tb.vvp: rtl/sequencer.sv tests/rtl/sequencer_tb.sv $(BUILD)/kit_cells.v
-	iverilog -g2012 -o $@ $^ $(KIT)/verilog/sg13g2_udp.v
-
-test-rtl: $(BUILD)/sequencer_tb.vvp
-	vvp -n $< | tee $(BUILD)/sequencer_tb.log
-	grep -q '^sequencer: [0-9]* passed, 0 failed$$' $(BUILD)/sequencer_tb.log
+# The same script is signoff's sequencer bench, which judges its two counts.
+test-rtl:
+	mkdir -p $(BUILD)/bench
+	tests/rtl/sequencer_bench.sh $(BUILD)/bench > $(BUILD)/bench/figures.txt
+	cat $(BUILD)/bench/figures.txt
+	grep -qx 'failures = 0' $(BUILD)/bench/figures.txt
+	grep -qx 'unknown_outputs = 0' $(BUILD)/bench/figures.txt
 
 test-python: setup
 	$(PYTHON) -m pytest -q tests sizing

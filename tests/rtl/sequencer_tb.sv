@@ -124,6 +124,7 @@ module sequencer_tb;
         rst_n = 1'b1;
         at_phase(READY_EDGES + 6, 0);
 
+        if (checks == 0) $fatal(1, "no output was checked");
         $display("sequencer: %0d checks, %0d failed", checks, failures);
         $display("failures = %0d", failures);
         $finish;
