@@ -33,7 +33,7 @@ module sequencer_reset_tb;
         samples += 4;
         unknown += count;
         if (count > 0)
-            $display("UNKNOWN at %0t ns, %s: bias_en rst_int clk_en ready %b%b%b%b",
+            $display("UNKNOWN at %.0f ns, %s: bias_en rst_int clk_en ready %b%b%b%b",
                      $realtime, when, bias_en, rst_int, clk_en, ready);
     endtask
 

@@ -53,7 +53,7 @@ module sequencer_tb;
         checks++;
         if ({bias_en, rst_int, clk_en, ready} !== want) begin
             failures++;
-            $display("FAIL at %0t ns, %s, edge %0d of the wake: bias_en rst_int clk_en ready %b%b%b%b, expected %b",
+            $display("FAIL at %.0f ns, %s, edge %0d of the wake: bias_en rst_int clk_en ready %b%b%b%b, expected %b",
                      $realtime, when, wake_edges, bias_en, rst_int, clk_en, ready, want);
         end
     endtask
