@@ -32,10 +32,10 @@ module sequencer_tb;
     always #(PERIOD / 2) clk = ~clk;
 
     // REFERENCE
-    // Any low pulse of enable or rst_n, however short, clears the sequencer at once, and the
-    // wake restarts from the pulse's end. Only the rising edge passes the two-flop
-    // synchroniser, so no pulse is too short to see. Clock 8 and clock 32 are counted from
-    // the synchronised enable, which makes them the 10th and 34th rising edges after the wake.
+    // A low pulse of enable or rst_n clears the sequencer at once, however short, and the wake
+    // restarts when both are high again. Only the rising edge of enable is synchronised, so no
+    // pulse is too short to be seen. Clocks 8 and 32 count from the synchronised enable, which
+    // puts them on the 10th and 34th rising edges of the wake.
     always @(posedge clk) if (enable === 1'b1 && rst_n === 1'b1) wake_edges++;
     always @(enable, rst_n) if (enable !== 1'b1 || rst_n !== 1'b1) wake_edges = 0;
 
@@ -78,7 +78,7 @@ module sequencer_tb;
     initial begin
         // POWER-UP WITH ENABLE HIGH UNDER RST_N
         enable = 1'b1;
-        #(PERIOD * 0.1);
+        #(PERIOD * 2.1);
         monitoring = 1'b1;
         rst_n = 1'b0;
         at_phase(6, 2);
