@@ -60,9 +60,12 @@ table.
      - risks, no row
      - enable low or rst_n low clears the sequencer at once; only the rising edge is
        synchronised.
-     - ``tests/rtl/sequencer_tb.sv`` in Icarus: low pulses of 0.2 to 2.5 periods at eight
-       clock phases, enable high from power-up under rst_n, a rst_n pulse, unknown outputs
-       under reset (400 checks, 0 failed).
+     - The sequencer bench (rows sequencer_bench and sequencer_reset) in Icarus: every output
+       checked after each clock edge and input change against the expected sequence, over
+       enable and rst_n low pulses of 0.2 to 2.5 periods at eight clock phases and at several
+       points of the wake, and enable high from power-up under rst_n (3,997 checks, 0 failed);
+       unknown outputs after rst_n, released with enable low and high (1,600 samples, 0
+       unknown). The planted counter fault fails sequencer_bench (2,281 failed checks).
    * - R7
      - A dead bias reads 0% settling error.
      - risks a false pass

@@ -1,7 +1,8 @@
 Design failures
 ===============
 
-Each note gives what failed, its cause and the fix. All were met in schematic simulation.
+Each note gives what failed, its cause and the fix. All were met in schematic simulation,
+except those of the sequencer, which were met in Icarus.
 
 Loop and whole circuit
 ----------------------
@@ -274,3 +275,13 @@ Switches
 - **False 0.2% gain error in the switch bench.** The bench read the plate after both switches
   had opened, so the bottom switch's injection split over the plate parasitics. Fix: read
   between the top-plate and bottom-plate edges.
+
+Sequencer
+---------
+
+- **Testbench did not compile.** Icarus 13 stops at an unpacked array parameter ("sorry:
+  unpacked array parameters are not supported yet"). Fix: the pulse widths and the points of
+  the wake at which pulses start are plain variables.
+- **Failure times printed a thousand times too large.** ``%t`` prints in the simulation
+  precision (ps), not in the module's time unit. Fix: ``$realtime`` printed with ``%.0f``,
+  which gives ns.

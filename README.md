@@ -53,7 +53,9 @@ earlier `signoff run` in a working copy, stops included.
 | powerdown_current | ≤ 300 nA | **362 nA, missed** (logic 279 nA, analog 84 nA), read 43 us after enable fell, 0.85 % from the ten clocks before | ff_hot |
 | active_power | ≤ 80 uW | 49.2 uW (logic 0.07 uW) | tt |
 | sndr, dynamic_range, model_agreement | | not built: the model comes later | |
-| sequencer_bench, sequencer_reset, flow_* | | not built: the logic's bench and flow come later | |
+| sequencer_bench | 0 | 0 failed of 3,997 checks (RTL in Icarus, `signoff sim` of the sequencer bench) | no corner |
+| sequencer_reset | 0 | 0 unknown of 1,600 output samples (the same run) | no corner |
+| flow_* | | not built: the sequencer's flow comes later | |
 
 Other figures of the CI run: integrator swings at most 0.37 V (OTA1) and 0.23 V (OTA2)
 differential at vin = ±0.25 V, 0.39 V and 0.26 V in the mismatch samples; first-stage output
@@ -154,6 +156,8 @@ make test       # builds the sequencer and the drawn ota, runs the Icarus testbe
 The tone does not finish within its 45-minute limit (tone_typical in `signoff/pending`), so no
 spectrum plot is committed and `make typical` ends with an error.
 
+The sequencer bench is `tests/rtl/sequencer_bench.sh`, which `make test-rtl` runs as well.
+
 `make signoff` runs `signoff run signoff/mica_delta.toml`; CI runs it, `signoff/ota.toml` and
 `make test` (see `.ci/run`). `make crossings` runs the crossings, and `make sizing`
 regenerates the gm/ID and delay tables in `sizing/tables/`.
@@ -167,6 +171,11 @@ deliberate test bug.
 |---|---|---|
 | `tests/faults/no_startup.patch`: the bias start-up removed | signoff/mica_delta.toml | bias_startup (startup bench) |
 | `tests/faults/dropped_row_tie.patch`: the substrate ties of the NMOS rows dropped | signoff/ota.toml | the kit's DRC (LU.b) |
+| `tests/faults/counter_without_enable.patch`: the sequencer's counter cleared by rst_n alone | signoff/mica_delta.toml | sequencer_bench (sequencer bench) |
+
+The counter fault was checked by applying its patch to a copy and running the sequencer bench
+there (`signoff sim`: 2,281 failed checks, 0 unknown outputs). `signoff run --only faults` was
+not used for it, because it reruns every bench of the configuration on a clean copy first.
 
 ## Layout of the repository
 
