@@ -190,5 +190,5 @@ not used for it, because it reruns every bench of the configuration on a clean c
 | flow | synthesis of the sequencer to kit cells and its SPICE writer |
 | crossings | the crossing corners and their runner |
 | signoff | the configurations, the copied limits and the pending list |
-| tests | pytest, the sequencer testbench, the planted faults |
+| tests | pytest, the sequencer testbench and reset test, the planted faults |
 | doc | design review, design failures, crossings, plots |
