@@ -6,7 +6,7 @@ KIT := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 CONFIG := signoff/mica_delta.toml
 BUILD := build/rtl
 
-.PHONY: all setup rtl layout layout-rules layout-plot test test-python test-rtl typical signoff crossings sizing clean
+.PHONY: all setup rtl flow layout layout-rules layout-plot test test-python test-rtl typical signoff crossings sizing clean
 
 all: setup rtl design/cmim_arrays.spice layout
 
@@ -41,6 +41,10 @@ $(BUILD)/sequencer_cells.spice: $(BUILD)/sequencer.json flow/spice_netlist.py
 	$(PYTHON) flow/spice_netlist.py $< $(KIT)/spice/sg13g2_stdcell.spice $@
 
 rtl: $(BUILD)/sequencer_cosim.vvp $(BUILD)/sequencer_cells.spice
+
+# The sequencer through the stock OpenROAD flow, routed, in build/flow
+flow:
+	$(PYTHON) flow/orfs.py
 
 design/cmim_arrays.spice: design/cmim_arrays.py
 	$(PYTHON) $< $@
