@@ -17,6 +17,8 @@ WORK = ROOT / "build" / "flow"
 PLATFORM = "ihp-sg13g2"
 DESIGN = "sequencer"
 CORNERS = ("slow", "fast")
+CORES = 2
+DERATES = ("set_timing_derate -early 0.9500", "set_timing_derate -late 1.0500")
 
 
 def fail(message):
@@ -24,13 +26,13 @@ def fail(message):
     sys.exit(1)
 
 
-def run_flow(flow_home, cores):
+def run_flow(flow_home):
     if WORK.exists():
         shutil.rmtree(WORK)
     WORK.mkdir(parents=True)
     log = WORK / "flow.log"
     command = ["make", "-C", str(flow_home), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={WORK}",
-               f"NUM_CORES={cores}", "finish"]
+               f"NUM_CORES={CORES}", "finish"]
     start = time.monotonic()
     with log.open("w") as stream:
         result = subprocess.run(command, stdout=stream, stderr=subprocess.STDOUT)
@@ -42,15 +44,17 @@ def run_flow(flow_home, cores):
         fail(f"the flow stopped with exit code {result.returncode} (log in {log})")
 
 
-def route_violations():
+def route_violations(path):
     """Detailed router's DRC errors plus the nets that break an antenna rule after routing."""
-    path = WORK / "logs" / PLATFORM / DESIGN / "base" / "5_2_route.json"
     if not path.is_file():
         fail(f"missing {path}")
-    metrics = json.loads(path.read_text())
+    try:
+        metrics = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        fail(f"{path} is no JSON: {error}")
     counts = {}
     for key in ("detailedroute__route__drc_errors", "detailedroute__antenna__violating__nets"):
-        if not isinstance(metrics.get(key), int):
+        if type(metrics.get(key)) is not int or metrics[key] < 0:
             fail(f"{path} has no count {key}")
         counts[key] = metrics[key]
     print(f"router DRC errors: {counts['detailedroute__route__drc_errors']}, "
@@ -73,6 +77,8 @@ def read_slack(path):
             fail(f"{path}:{number}: slack {words[2]!r} is not a number")
         if not math.isfinite(value) or abs(value) > 1e6:
             fail(f"{path}:{number}: slack {value} means an unconstrained check")
+        if (words[0], words[1]) in slack:
+            fail(f"{path}:{number}: {words[0]} {words[1]} given twice")
         slack[(words[0], words[1])] = value
     missing = [f"{corner} {check}" for corner in CORNERS for check in ("setup", "hold")
                if (corner, check) not in slack]
@@ -85,23 +91,23 @@ def read_slack(path):
     return setup, hold
 
 
-def check_derate():
-    path = WORK / "results" / PLATFORM / DESIGN / "base" / "6_1_fill.sdc"
+def check_derate(path):
+    """The constraints that the final timing read must still carry the 5 % derate."""
     if not path.is_file():
         fail(f"missing {path}")
-    text = path.read_text()
-    if "set_timing_derate" not in text:
-        fail(f"{path} has lost the timing derate")
+    lines = [line.strip() for line in path.read_text().splitlines()]
+    for derate in DERATES:
+        if derate not in lines:
+            fail(f"{path} lacks '{derate}'")
 
 
 def main():
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home or not (Path(flow_home) / "Makefile").is_file():
         fail("FLOW_HOME does not point to OpenROAD-flow-scripts")
-    cores = os.environ.get("FLOW_CORES", "2")
-    run_flow(flow_home, cores)
-    check_derate()
-    violations = route_violations()
+    run_flow(flow_home)
+    check_derate(WORK / "results" / PLATFORM / DESIGN / "base" / "6_1_fill.sdc")
+    violations = route_violations(WORK / "logs" / PLATFORM / DESIGN / "base" / "5_2_route.json")
     setup, hold = read_slack(WORK / "reports" / PLATFORM / DESIGN / "base" / "corner_slack.txt")
     print(f"route_violations = {violations}")
     print(f"setup_slack_ns = {setup:.4f}")
