@@ -1,7 +1,8 @@
 Design failures
 ===============
 
-Each note gives what failed, its cause and the fix. All were met in schematic simulation.
+Each note gives what failed, its cause and the fix. The circuit notes were met in schematic
+simulation, and the sequencer's in its run through the stock OpenROAD flow.
 
 Loop and whole circuit
 ----------------------
@@ -274,3 +275,16 @@ Switches
 - **False 0.2% gain error in the switch bench.** The bench read the plate after both switches
   had opened, so the bottom switch's injection split over the plate parasitics. Fix: read
   between the top-plate and bottom-plate edges.
+
+Sequencer flow
+--------------
+
+- **Power grid refused a small core.** At 30 % utilisation the sequencer's core was 44 um
+  wide, and the stock power grid stopped with PDN-0185 because its TopMetal1 straps need
+  40 um of width after a 13.6 um offset. Fix: ``CORE_UTILIZATION = 15`` in
+  ``flow/config.mk``, which gives a core about 63 um wide.
+- **Asynchronous ports left unconstrained.** With only a maximum delay from ``enable`` and
+  ``rst_n``, OpenSTA's ``check_setup`` reported both inputs without an input delay and
+  ``bias_en`` as an unconstrained endpoint. Fix: zero input and output delays against
+  ``clk`` on those ports in ``flow/sequencer.sdc``, under the 10 ns maximum delay and with
+  hold not timed from them.

@@ -149,6 +149,7 @@ Two commands do all the set-up on a fresh machine (the Python packages of
 ```
 make typical    # the whole modulator at tt: tone bench and its bitstream spectrum (doc/tone_spectrum_tt.png)
 make test       # builds the sequencer and the drawn ota, runs the Icarus testbench, the Python tests and the layout rules
+make flow       # the sequencer through the stock OpenROAD flow, routed, timed slow and fast with a 5 % derate (about a minute)
 ```
 
 The tone does not finish within its 45-minute limit (tone_typical in `signoff/pending`), so no
