@@ -55,7 +55,9 @@ earlier `signoff run` in a working copy, stops included.
 | sndr, dynamic_range, model_agreement | | not built: the model comes later | |
 | sequencer_bench | 0 | 0 failed of 3,997 checks (RTL in Icarus, `signoff sim` of the sequencer bench) | no corner |
 | sequencer_reset | 0 | 0 unknown of 1,600 output samples (the same run) | no corner |
-| flow_* | | not built: the sequencer's flow comes later | |
+| flow_violations | 0 | 0 (stock OpenROAD flow, routed; `signoff sim` of the flow bench) | slow and fast Liberty |
+| flow_setup | ≥ 0 ns | 9.10 ns (the 10 ns bound on enable and rst_n; clock paths about 3.1 us), same run | slow and fast Liberty, 5 % derate |
+| flow_hold | ≥ 0 ns | 0.119 ns (the synchroniser's two flip-flops, fast corner), same run | slow and fast Liberty, 5 % derate |
 
 Other figures of the CI run: integrator swings at most 0.37 V (OTA1) and 0.23 V (OTA2)
 differential at vin = ±0.25 V, 0.39 V and 0.26 V in the mismatch samples; first-stage output
@@ -151,6 +153,7 @@ Two commands do all the set-up on a fresh machine (the Python packages of
 ```
 make typical    # the whole modulator at tt: tone bench and its bitstream spectrum (doc/tone_spectrum_tt.png)
 make test       # builds the sequencer and the drawn ota, runs the Icarus testbench, the Python tests and the layout rules
+make flow       # the sequencer through the stock OpenROAD flow, routed, timed slow and fast with a 5 % derate (about a minute)
 ```
 
 The tone does not finish within its 45-minute limit (tone_typical in `signoff/pending`), so no
