@@ -1,13 +1,8 @@
 Design failures
 ===============
 
-<<<<<<< HEAD
-Each note gives what failed, its cause and the fix. All were met in schematic simulation,
-except those of the sequencer, which were met in Icarus.
-=======
 Each note gives what failed, its cause and the fix. The circuit notes were met in schematic
-simulation, and the sequencer's in its run through the stock OpenROAD flow.
->>>>>>> seq-flow
+simulation, the sequencer's in Icarus and those of its flow in the stock OpenROAD flow.
 
 Loop and whole circuit
 ----------------------
@@ -281,7 +276,6 @@ Switches
   had opened, so the bottom switch's injection split over the plate parasitics. Fix: read
   between the top-plate and bottom-plate edges.
 
-<<<<<<< HEAD
 Sequencer
 ---------
 
@@ -291,7 +285,7 @@ Sequencer
 - **Failure times printed a thousand times too large.** ``%t`` prints in the simulation
   precision (ps), not in the module's time unit. Fix: ``$realtime`` printed with ``%.0f``,
   which gives ns.
-=======
+
 Sequencer flow
 --------------
 
@@ -304,4 +298,3 @@ Sequencer flow
   ``bias_en`` as an unconstrained endpoint. Fix: zero input and output delays against
   ``clk`` on those ports in ``flow/sequencer.sdc``, under the 10 ns maximum delay and with
   hold not timed from them.
->>>>>>> seq-flow
