@@ -6,7 +6,7 @@ KIT := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 CONFIG := signoff/mica_delta.toml
 BUILD := build/rtl
 
-.PHONY: all setup rtl layout layout-rules layout-plot test test-python test-rtl typical signoff crossings sizing clean
+.PHONY: all setup rtl flow layout layout-rules layout-plot test test-python test-rtl typical signoff crossings sizing clean
 
 all: setup rtl design/cmim_arrays.spice layout
 
@@ -42,6 +42,10 @@ $(BUILD)/sequencer_cells.spice: $(BUILD)/sequencer.json flow/spice_netlist.py
 
 rtl: $(BUILD)/sequencer_cosim.vvp $(BUILD)/sequencer_cells.spice
 
+# The sequencer through the stock OpenROAD flow, routed, in build/flow
+flow:
+	$(PYTHON) flow/orfs.py
+
 design/cmim_arrays.spice: design/cmim_arrays.py
 	$(PYTHON) $< $@
 
@@ -61,12 +65,13 @@ layout-plot: build/ota.gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot.py -rd gds=$< -rd out=doc/ota_layout.png
 
 # TESTS
-$(BUILD)/sequencer_tb.vvp: rtl/sequencer.sv tests/rtl/sequencer_tb.sv $(BUILD)/kit_cells.v
-	iverilog -g2012 -o $@ $^ $(KIT)/verilog/sg13g2_udp.v
-
-test-rtl: $(BUILD)/sequencer_tb.vvp
-	vvp -n $< | tee $(BUILD)/sequencer_tb.log
-	grep -q '^sequencer: [0-9]* passed, 0 failed$$' $(BUILD)/sequencer_tb.log
+# The same script is signoff's sequencer bench, which judges its two counts.
+test-rtl:
+	mkdir -p $(BUILD)/bench
+	tests/rtl/sequencer_bench.sh $(BUILD)/bench > $(BUILD)/bench/figures.txt
+	cat $(BUILD)/bench/figures.txt
+	grep -qx 'failures = 0' $(BUILD)/bench/figures.txt
+	grep -qx 'unknown_outputs = 0' $(BUILD)/bench/figures.txt
 
 test-python: setup
 	$(PYTHON) -m pytest -q tests sizing

@@ -56,7 +56,11 @@ earlier `signoff run` in a working copy, stops included.
 | dynamic_range | ≥ 76 dB | 81.9 dB (model, `signoff sim`) | ff_hot (tt 82.8, ss_cold 83.6) |
 | sfdr_stretch, sndr_stretch (stretch) | ≥ 85 dBc, ≥ 76 dB | 82.0 dBc and 73.7 dB, missed (model, `signoff sim`) | ff_hot |
 | model_agreement | | not built: the agreement bench comes later | |
-| sequencer_bench, sequencer_reset, flow_* | | not built: the logic's bench and flow come later | |
+| sequencer_bench | 0 | 0 failed of 3,997 checks (RTL in Icarus, `signoff sim` of the sequencer bench) | no corner |
+| sequencer_reset | 0 | 0 unknown of 1,600 output samples (the same run) | no corner |
+| flow_violations | 0 | 0 (stock OpenROAD flow, routed; `signoff sim` of the flow bench) | slow and fast Liberty |
+| flow_setup | ≥ 0 ns | 9.10 ns (the 10 ns bound on enable and rst_n; clock paths about 3.1 us), same run | slow and fast Liberty, 5 % derate |
+| flow_hold | ≥ 0 ns | 0.119 ns (the synchroniser's two flip-flops, fast corner), same run | slow and fast Liberty, 5 % derate |
 
 Other figures of the CI run: integrator swings at most 0.37 V (OTA1) and 0.23 V (OTA2)
 differential at vin = ±0.25 V, 0.39 V and 0.26 V in the mismatch samples; first-stage output
@@ -202,10 +206,13 @@ Two commands do all the set-up on a fresh machine (the Python packages of
 ```
 make typical    # the whole modulator at tt: tone bench and its bitstream spectrum (doc/tone_spectrum_tt.png)
 make test       # builds the sequencer and the drawn ota, runs the Icarus testbench, the Python tests and the layout rules
+make flow       # the sequencer through the stock OpenROAD flow, routed, timed slow and fast with a 5 % derate (about a minute)
 ```
 
 The tone does not finish within its 45-minute limit (tone_typical in `signoff/pending`), so no
 spectrum plot is committed and `make typical` ends with an error.
+
+The sequencer bench is `tests/rtl/sequencer_bench.sh`, which `make test-rtl` runs as well.
 
 `make signoff` runs `signoff run signoff/mica_delta.toml`; CI runs it, `signoff/ota.toml` and
 `make test` (see `.ci/run`). `make crossings` runs the crossings, and `make sizing`
@@ -221,11 +228,16 @@ deliberate test bug.
 | `tests/faults/no_startup.patch`: the bias start-up removed | signoff/mica_delta.toml | bias_startup (startup bench) |
 | `tests/faults/dropped_row_tie.patch`: the substrate ties of the NMOS rows dropped | signoff/ota.toml | the kit's DRC (LU.b) |
 | `tests/faults/narrow_pair.patch`: the ota's input pair 15 um wide instead of 150 um | signoff/mica_delta.toml | sndr (model bench) |
+| `tests/faults/counter_without_enable.patch`: the sequencer's counter cleared by rst_n alone | signoff/mica_delta.toml | sequencer_bench (sequencer bench) |
 
 The narrow pair raises the flicker noise at the wells about sevenfold (in-band estimate
 4.8e-9 V² against 1.05e-9). Applied to a copy of the project, the model bench at tt gave an
 SNDR of 68.5 dB (`signoff sim signoff/mica_delta.toml model --corner tt` in the copy, model
 from schematic block simulations), so sndr fails. Its dynamic range of 76.5 dB still passed.
+
+The counter fault was checked by applying its patch to a copy and running the sequencer bench
+there (`signoff sim`: 2,281 failed checks, 0 unknown outputs). `signoff run --only faults` was
+not used for it, because it reruns every bench of the configuration on a clean copy first.
 
 ## Layout of the repository
 
@@ -240,5 +252,5 @@ from schematic block simulations), so sndr fails. Its dynamic range of 76.5 dB s
 | flow | synthesis of the sequencer to kit cells and its SPICE writer |
 | crossings | the crossing corners and their runner |
 | signoff | the configurations, the copied limits and the pending list |
-| tests | pytest, the sequencer testbench, the planted faults |
+| tests | pytest, the sequencer testbench and reset test, the planted faults |
 | doc | design review, design failures, crossings, plots |
