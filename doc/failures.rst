@@ -325,3 +325,11 @@ Loop model
   only and the -6 dBFS tone swung OTA2 to 0.45 V against 0.26 V in the ideal loop. Fix: the
   second integrator gets its own GBW, rate and summing node from a reference step in the
   circuit of ``benches/ota2.sp``, which gives 1.8 pF and 0.28 V at ss_cold.
+- **Agreement run stopped at ss_cold.** The transistor run of the agreement bench at ss_cold,
+  vin = +0.25 V, stopped with 'timestep too small' at 617.2 us, 121 clocks into the counted
+  window, with the step cut to 1.25e-19 s and ngspice naming OTA1's well diode dwp1. Its deck
+  is the dc bench's, line for line, so the stop is of the kind that design review V3 leaves
+  open (see the notes above), and the bench exits non-zero as it must. Up to the stop
+  the transistors gave 91 ones in 121 clocks (0.752) and the model 0.75 over its 256. No fix:
+  the integration settings are shared by every whole-circuit run and are not changed for one
+  bench, so the row stays in signoff/pending.

@@ -124,6 +124,14 @@ SNDR near 74 dB, as the plan foresaw, and the largest in-band spur lies 82 dB be
 `python3 -m model.realnumber PARAMETERS.json --vin V --clocks N` gives the model's ones
 density at a DC input from the parameters that a model bench wrote in its run folder.
 
+The `agreement` bench (`model/agreement.py`) compares the model with the transistors on the
+dc bench, once for each corner and input. It runs `benches/dc.sp` on the schematic through
+signoff's header and netlist, with its includes written out as signoff writes them, and reads
+the ones density of the 256 clocks after ready with the dc bench's own code. It then fits the
+model at that corner with the model bench's block simulations and runs it at the same input
+over the same 256 decisions. It prints both densities and their absolute difference
+(density_delta_pct), and exits non-zero when a simulation stops or a figure cannot be read.
+
 What is missing, and why, stands in `signoff/pending`. Most of it comes from ngspice stopping
 with 'timestep too small' within a few nanoseconds of a clock edge (design review V3): the
 stops move with every change of circuit or settings and no setting tried removes them
