@@ -55,7 +55,7 @@ earlier `signoff run` in a working copy, stops included.
 | sndr | ≥ 70 dB | 73.7 dB (model, `signoff sim`) | ff_hot (tt 74.7, ss_cold 75.6) |
 | dynamic_range | ≥ 76 dB | 81.9 dB (model, `signoff sim`) | ff_hot (tt 82.8, ss_cold 83.6) |
 | sfdr_stretch, sndr_stretch (stretch) | ≥ 85 dBc, ≥ 76 dB | 82.0 dBc and 73.7 dB, missed (model, `signoff sim`) | ff_hot |
-| model_agreement | | not built: the agreement bench comes later | |
+| model_agreement | ≤ 1.5 % | 0.00 % at eight points, model and transistors both at 0.75, 0.5 and 0.25; **the ss_cold run at vin = 0.25 V stopped** with 'timestep too small' at 617 us (model against schematic, `signoff sim signoff/mica_delta.toml agreement --corner C --at vin=V` at each point, commit 19ae8a9) | tt, ss_cold, ff_hot; vin -0.25, 0, 0.25 V |
 | sequencer_bench | 0 | 0 failed of 3,997 checks (RTL in Icarus, `signoff sim` of the sequencer bench) | no corner |
 | sequencer_reset | 0 | 0 unknown of 1,600 output samples (the same run) | no corner |
 | flow_violations | 0 | 0 (stock OpenROAD flow, routed; `signoff sim` of the flow bench) | slow and fast Liberty |
@@ -175,6 +175,7 @@ stopped more runs (doc/failures.rst).
 | dc (300 clocks) | 9 corner and input points, 16 mismatch samples | 690 to 855 s (17,172 s in all) |
 | tone (2,089 clocks) | tt | ends at its 45-minute limit |
 | wake, power, powerdown (42 to 78 clocks, kit-cell sequencer) | one a corner | wake 1,973 s for three, power 1,427 s, powerdown 927 s |
+| agreement (the dc deck, then the model) | 9 corner and input points | 719 to 1,010 s of ngspice wall time for the transistors, two runs at a time on a loaded machine, plus about two minutes for the model (`signoff sim`, not the CI run) |
 | switch, startup, ota1, ota2 | every corner | under a minute |
 
 The whole of `.ci/run` took 4,322 s (72 minutes) on 8 cores and ended SIGNOFF OPEN for
