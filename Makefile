@@ -6,7 +6,7 @@ KIT := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 CONFIG := signoff/mica_delta.toml
 BUILD := build/rtl
 
-.PHONY: all setup rtl flow layout layout-rules layout-plot test test-python test-rtl typical signoff crossings sizing clean
+.PHONY: all setup rtl flow layout layout-rules layout-plot test test-python test-rtl typical signoff crossings sizing plots clean
 
 all: setup rtl design/cmim_arrays.spice layout
 
@@ -85,6 +85,33 @@ typical: all
 
 signoff: all
 	signoff run $(CONFIG)
+
+# DATASHEET PLOTS
+# One signoff sim a run folder. The dc and wake runs take about 12 and 10 CPU-minutes; point
+# RUNS at folders of earlier runs to plot them again.
+RUNS ?= build/runs
+MODEL_RUNS := $(RUNS)/model_ff_hot $(RUNS)/model_tt
+DC_RUN := $(RUNS)/dc_tt_vin_0.25
+WAKE_RUN := $(RUNS)/wake_tt
+
+$(RUNS)/model_ff_hot/spec/model/ff_hot/parameters.json: | setup
+	signoff sim $(CONFIG) model --corner ff_hot -j 1 --out $(RUNS)/model_ff_hot
+
+$(RUNS)/model_tt/spec/model/tt/parameters.json: | setup
+	signoff sim $(CONFIG) model --corner tt -j 1 --out $(RUNS)/model_tt
+
+$(DC_RUN)/spec/dc/tt_vin_0.25/bits.txt: | setup rtl
+	signoff sim $(CONFIG) dc --corner tt --samples 0 --at vin=0.25 -j 1 --out $(DC_RUN)
+
+$(WAKE_RUN)/spec/wake/tt/wake_wave.txt: | setup rtl
+	signoff sim $(CONFIG) wake --corner tt --samples 0 -j 1 --out $(WAKE_RUN)
+
+plots: $(RUNS)/model_ff_hot/spec/model/ff_hot/parameters.json $(RUNS)/model_tt/spec/model/tt/parameters.json \
+		$(DC_RUN)/spec/dc/tt_vin_0.25/bits.txt $(WAKE_RUN)/spec/wake/tt/wake_wave.txt
+	$(PYTHON) -m model.plots spectrum $(RUNS)/model_ff_hot doc/model_spectrum.png
+	$(PYTHON) -m model.plots sweep $(RUNS)/model_ff_hot doc/model_sweep.png
+	$(PYTHON) -m model.plots density doc/ones_density.png $(addprefix --model ,$(MODEL_RUNS)) --dc $(DC_RUN)
+	$(PYTHON) -m model.plots wake $(WAKE_RUN) doc/wake.png
 
 # Outside CI: each block's shortest bench at corners beyond the locked three
 crossings: all

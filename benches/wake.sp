@@ -37,7 +37,7 @@ btk tk 0 v=temper+273.15
 .option rshunt=1e11
 
 .control
-save i(vrsi) v(tk)
+save i(vrsi) v(tk) v(ready)
 save v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.s1p) v(xdut.s1n) v(xdut.xota1.tail)
 save @n.xdut.xbias.xmo1.nsg13_lv_nmos[ids] @n.xdut.xbias.xmo2.nsg13_lv_nmos[ids]
 save @n.xdut.xbias.xmo3.nsg13_lv_pmos[ids] @n.xdut.xbias.xmo4.nsg13_lv_pmos[ids]
@@ -87,6 +87,9 @@ let iota1 = abs(@n.xdut.xbias.xmo1.nsg13_lv_nmos[ids])
 let iota2 = abs(@n.xdut.xbias.xmo2.nsg13_lv_nmos[ids])
 let icm1 = abs(@n.xdut.xbias.xmo3.nsg13_lv_pmos[ids])
 let icm2 = abs(@n.xdut.xbias.xmo4.nsg13_lv_pmos[ids])
+let ota1_m9 = abs(@n.xbranches1.xm9.nsg13_lv_pmos[ids])
+wrdata wake_wave.txt cm1 cm2 iota1 icm1 ota1_m9 v(ready)
+
 meas tran iota1_final find iota1 at=$&t_final
 meas tran iota2_final find iota2 at=$&t_final
 meas tran icm1_final find icm1 at=$&t_final

@@ -1,0 +1,392 @@
+mica-delta datasheet
+====================
+
+mica-delta is a hard-macro, second-order, 1-bit, fully differential switched-capacitor
+delta-sigma modulator on IHP SG13G2, for the always-on sensor ADC of a low-power
+microcontroller. It samples at 256 kHz and converts a 1 kHz band (OSR 128) into a bitstream
+whose ones density is (1 + Vin / 0.5 V) / 2. The loop is CIFB with b1 = a1 = 0.25,
+c1 = 0.5 and a2 = 0.25, so NTF = (1 - z^-1)^2 and STF = z^-2. Both integrators use a
+bulk-driven OTA with self-cascode outputs, whose PMOS pair is driven at its n-wells, so the
+pair keeps its headroom at 1.08 V when slow and cold. Only sg13_lv devices are used.
+
+::
+
+              Cs1 (1 pF)            Cs2 (0.25 pF)   Cr2 (0.125 pF)
+   inp/inn ──/ ──||──┬── OTA1 ──┬──/ ──||──┬── OTA2 ──┬── comparator ── SR latch ── bit
+             refp/refn  │  Ci1 4 pF │        │  Ci2 0.5 pF│      (phi1)            │
+                        └───||──────┘        └───||───────┘                        │
+                           ▲ p2d/p2n (bit selects refp or refn)  ◄─────────────────┘
+   clk ── clockgen (phi1, phi2, early phases) ── every switch
+   enable, rst_n ── sequencer ── bias_en (bias), rst_int (integrator reset), clk_en, ready
+   bias: constant-gm beta multiplier, start-up, power-down, vgb from a replica of the pair
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - pin
+     - type
+     - function
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V, ground
+   * - inp, inn
+     - analog in
+     - differential input, 0.35 to 0.85 V on each side, full scale ±0.5 V differential
+   * - vcm
+     - analog in
+     - common mode of the input and of both integrators, 0.6 V
+   * - refp, refn
+     - analog in
+     - feedback references, 0.85 V and 0.35 V (0.5 V differential)
+   * - clk
+     - digital in
+     - 256 kHz, 50 % duty; phase 1 while clk is high
+   * - enable
+     - digital in
+     - asynchronous; high starts the bias at once and the wake-up count, low powers down at once
+   * - rst_n
+     - digital in
+     - active low, clears the sequencer (the microcontroller's reset)
+   * - bit
+     - digital out
+     - the bitstream; decided at the start of phase 1 and held by the SR latch through phase 2
+   * - ready
+     - digital out
+     - asserted at clock 32 after enable, low whenever enable or rst_n is low
+
+The clock, vcm and the references come from outside the macro. Every figure below was taken
+with the input driven through 1 kOhm per side, each reference through 100 Ohm, the clock with
+2 ns edges through a kit inverter, and the bit loaded by a kit buffer and 20 fF.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - parameter
+     - min
+     - typical
+     - max
+     - unit
+   * - supply (vdd)
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - temperature
+     - -20
+     - 27
+     - 85
+     - C
+   * - sampling clock
+     -
+     - 256
+     -
+     - kHz
+   * - signal band
+     - 0
+     -
+     - 1
+     - kHz
+   * - input, each side
+     - 0.35
+     -
+     - 0.85
+     - V
+   * - input, differential (0 dBFS)
+     - -0.5
+     -
+     - 0.5
+     - V
+
+The figures are judged at three corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - MOS
+     - supply
+     - temperature
+     - resistors, capacitors
+   * - tt
+     - tt
+     - 1.2 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - ss
+     - 1.08 V
+     - -20 C
+     - wcs
+   * - ff_hot
+     - ff
+     - 1.32 V
+     - 85 C
+     - bcs
+
+Wake-up and power-down
+----------------------
+
+A rising enable turns the bias on at once. After a two-flop synchroniser the sequencer holds
+both integrators in reset until clock 8 and asserts ready at clock 32 (125 us). The bias
+currents and the OTAs' output common modes must be settled 20 us after enable. A low enable
+or rst_n clears the sequencer at once, and with enable low the bias is off, every bias gate
+is pulled to its off rail and only the synchroniser's two flip-flops see the clock.
+
+Results
+-------
+
+Each figure is the worst over the corners and inputs listed, and offsets are untrimmed.
+Sources:
+
+- model: the real-number SystemVerilog loop model, fitted at the corner from schematic block
+  simulations (``model`` bench);
+- schematic: transistors with junction areas, the ota's schematic and estimated wire loads;
+- extracted: the drawn ota, capacitance-only extraction;
+- RTL and flow: the sequencer in Icarus, and through the stock OpenROAD flow.
+
+Runs: "CI" is the CI run of 25 December 2026 on commit 5a80bf4 (a fresh clone, 8 cores,
+``signoff run`` of ``signoff/mica_delta.toml`` and ``signoff/ota.toml``); "sim" is a
+``signoff sim`` of the named bench on the same day. Rows in bold miss or are not measured.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 17 10 31 20 22
+
+   * - row
+     - limit
+     - figure
+     - worst corner (others)
+     - source, run
+   * - sndr
+     - ≥ 70 dB
+     - 73.7 dB
+     - ff_hot (tt 74.7, ss_cold 75.6)
+     - model, sim of ``model``
+   * - dynamic_range
+     - ≥ 76 dB
+     - 81.9 dB
+     - ff_hot (tt 82.8, ss_cold 83.6)
+     - model, sim of ``model``
+   * - **tone_typical**
+     - ≥ 70 dB
+     - not yet measured: the 2,089-clock tone had not finished at its 45-minute limit
+     - tt
+     - schematic, CI
+   * - **ones_density**
+     - ≤ 1.5 %
+     - 0.00 % at eight points; the ss_cold run at vin = -0.25 V stopped at 441 us
+     - tt, ss_cold, ff_hot at vin = -0.25, 0, 0.25 V
+     - schematic, CI
+   * - **ones_density_mismatch**
+     - ≤ 1.5 %
+     - at most 0.39 % in the 13 runs that finished
+     - tt, vin = ±0.25 V, 8 samples
+     - schematic, CI
+   * - **model_agreement**
+     - ≤ 1.5 %
+     - not yet measured: the agreement bench is not built
+     - vin = -0.25, 0, 0.25 V
+     - model and schematic
+   * - **decision_errors**
+     - 0
+     - 0 in each of the 21 dc runs that finished (265 decisions a run)
+     - as ones_density and its samples
+     - schematic, CI
+   * - **well_junction**
+     - ≤ 0.3 V
+     - 0.129 V
+     - ss_cold (tt 0.074, ff_hot 0.041)
+     - schematic, CI
+   * - input_switch
+     - ≤ 50 uV
+     - 7.8 uV
+     - ss_cold (tt 4.5, ff_hot 6.4)
+     - schematic, CI
+   * - ota1_gain
+     - ≥ 50 dB
+     - 58.9 dB extracted, 58.7 dB schematic
+     - ff_hot (extracted: tt 61.9, ss_cold 63.4)
+     - extracted, CI
+   * - ota1_phase_margin
+     - ≥ 55 deg
+     - 66.2 deg extracted, 68.6 deg schematic
+     - ff_hot (extracted: tt 70.0, ss_cold 72.9)
+     - extracted, CI
+   * - ota1_cm_phase_margin
+     - ≥ 55 deg
+     - 59.5 deg extracted, 64.3 deg schematic
+     - ff_hot (extracted: tt 63.2, ss_cold 65.1)
+     - extracted, CI
+   * - ota2_phase_margin
+     - ≥ 55 deg
+     - 89.2 deg extracted, 90.0 deg schematic
+     - ff_hot
+     - extracted, CI
+   * - ota2_cm_phase_margin
+     - ≥ 55 deg
+     - 76.2 deg extracted, 80.9 deg schematic
+     - ff_hot
+     - extracted, CI
+   * - bias_startup
+     - ≤ 2 %
+     - 0.00003 %
+     - ss_cold (tt and ff_hot 0 %)
+     - schematic, CI
+   * - **wake_bias**
+     - ≤ 2 %
+     - 0.016 % at tt, 0.013 % at ff_hot; the ss_cold run stopped at 39.06 us
+     - tt, ff_hot
+     - schematic, CI (ff_hot: sim of ``wake``)
+   * - **wake_common_mode**
+     - ≤ 10 mV
+     - 0.0013 mV at tt, 0.0023 mV at ff_hot; the ss_cold run stopped
+     - tt, ff_hot
+     - schematic, CI
+   * - **wake_well_junction**
+     - ≤ 0.3 V
+     - 0.047 V at tt, 0.025 V at ff_hot; the ss_cold run stopped
+     - tt, ff_hot
+     - schematic, CI
+   * - **powerdown_current**
+     - ≤ 300 nA
+     - 362 nA, missed (logic 279 nA, analog 84 nA), read 43 us after enable fell
+     - ff_hot
+     - schematic, sim of ``powerdown``
+   * - active_power
+     - ≤ 80 uW
+     - 49.2 uW (logic 0.07 uW)
+     - tt
+     - schematic, CI
+   * - **sfdr_stretch** (stretch)
+     - ≥ 85 dBc
+     - 82.0 dBc, missed
+     - ff_hot
+     - model, sim of ``model``
+   * - **sndr_stretch** (stretch)
+     - ≥ 76 dB
+     - 73.7 dB, missed
+     - ff_hot
+     - model, sim of ``model``
+   * - sequencer_bench
+     - 0
+     - 0 failed of 3,997 checks
+     - no corner
+     - RTL, sim of ``sequencer``
+   * - sequencer_reset
+     - 0
+     - 0 unknown of 1,600 output samples
+     - no corner
+     - RTL, sim of ``sequencer``
+   * - flow_violations
+     - 0
+     - 0, routed
+     - slow and fast Liberty
+     - flow, sim of ``flow``
+   * - flow_setup
+     - ≥ 0 ns
+     - 9.10 ns
+     - slow and fast Liberty, 5 % derate
+     - flow, sim of ``flow``
+   * - flow_hold
+     - ≥ 0 ns
+     - 0.119 ns
+     - slow and fast Liberty, 5 % derate
+     - flow, sim of ``flow``
+
+Other figures of the CI run (schematic): integrator swings at most 0.37 V (OTA1) and 0.23 V
+(OTA2) differential at vin = ±0.25 V, bias and OTA supply current 40.7 uA at tt. Untrimmed
+offsets at tt over 8 mismatch samples (sim): ota1 input-referred on the drawn ota extracted,
+sigma 2.0 mV and worst -4.9 mV, comparator sigma 4.2 mV and worst -5.7 mV.
+
+In-band noise (estimate)
+------------------------
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the
+in-band noise is an estimate from .noise and kT/C. The model bench prints it as
+``noise_inband_v2``, referred to the input over the 1 kHz band (model, sim of ``model``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - in-band noise, estimate (V²)
+   * - tt
+     - 1.05e-9
+   * - ss_cold
+     - 0.84e-9
+   * - ff_hot
+     - 1.34e-9
+
+The first OTA's pair alone, referred to its wells, gives 7.2e-10 to 7.5e-10 V² over the three
+corners in the ota1 bench (estimate, schematic, CI).
+
+Plots
+-----
+
+``make plots`` writes every plot below with ``model/plots.py`` from its own run folders
+(``build/runs``). Each plot's title names the bench, corner and day of the run and its source.
+The model plots recompute SNDR, SFDR and DR from the run's bitstreams and stop if they differ
+from the figures that the run printed.
+
+PLOTS
+
+A transistor-level tone spectrum is not available, because the whole-circuit tone run does
+not finish within its limit (tone_typical).
+
+.. figure:: ota_layout.png
+
+   The drawn ota (``make layout-plot``), clean in the kit's DRC and LVS.
+
+What is not met
+---------------
+
+Every open row stands in ``signoff/pending``, and no release is cut while one does. Most of
+them come from ngspice stopping with 'timestep too small' within a few nanoseconds of a clock
+edge. The stops move with every change of circuit or settings, and no setting tried has
+removed them (doc/failures.rst).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 48
+
+   * - row
+     - best figure
+     - reason
+   * - tone_typical, decision_errors_tone
+     - not yet measured
+     - the tone needs about 3 CPU-s a clock (about 100 minutes) against its 45-minute limit,
+       and earlier runs stopped at 4.09 ms and 3.62 ms
+   * - ones_density, well_junction, decision_errors
+     - 0.00 %, 0.129 V and 0 at eight points
+     - the ss_cold run at vin = -0.25 V stops at 441.4 us
+   * - ones_density_mismatch, decision_errors_mismatch
+     - 0.39 % and 0 in 13 runs
+     - sample 5 fails its transient operating point at both inputs, and sample 2 at
+       vin = -0.25 V stops at 937.5 us
+   * - wake_bias, wake_common_mode, wake_well_junction
+     - 0.016 %, 0.0023 mV and 0.047 V at tt and ff_hot
+     - the ss_cold run stops at 39.06 us, ten clocks after the start
+   * - powerdown_current
+     - 362.4 nA at ff_hot (logic 278.6 nA, analog 83.8 nA)
+     - the kit-cell sequencer's own leakage and clock load; a counter on a switched rail cut the
+       sequencer to 90.9 nA but stopped every whole-circuit run (attempt 3)
+   * - model_agreement
+     - not yet measured
+     - the agreement bench is not built
+   * - sfdr_stretch, sndr_stretch
+     - 82.0 dBc and 73.7 dB at ff_hot
+     - stretch rows, which gate nothing; the first OTA's flicker noise holds SNDR near 74 dB
+       and needs a flicker-cancelling mode
+
+The whole-circuit benches simulate the ota's schematic, not the drawn ota, because the
+extracted ota (165 transistors against 29) made a dc run about three times slower. The drawn
+ota's amplifier rows are judged extracted on their own. The whole-circuit runs take about
+2.5 CPU-s a clock at tt, against 0.6 allowed, and the CI run took 72 minutes on 8 cores.
