@@ -36,20 +36,28 @@ def bench_folder(run, name):
     return folders[0], folders[0].name
 
 
+def log_of(folder):
+    """The log of a deck bench (run.log) or of a command bench (command.log)."""
+    for name in ("run.log", "command.log"):
+        if (folder / name).is_file():
+            return folder / name
+    raise PlotError(f"{folder}: no run.log or command.log")
+
+
 def run_label(folder, bench_name, corner, source):
-    log = folder / "run.log"
-    if not log.is_file():
-        raise PlotError(f"{folder}: no run.log")
+    log = log_of(folder)
     day = datetime.date.fromtimestamp(log.stat().st_mtime)
     return f"{bench_name} bench, {corner}, signoff sim of {day:%d %b %Y} ({source})"
 
 
 def printed(folder, name):
-    """A figure as the run printed it, from its log."""
-    text = (folder / "run.log").read_text(errors="replace")
-    found = re.findall(rf"^{name} = (\S+)\s*$", text, re.M)
+    """A figure as the run printed it, from its log or its post script's."""
+    logs = [log_of(folder)] + [folder / "post.log"] * (folder / "post.log").is_file()
+    found = []
+    for log in logs:
+        found += re.findall(rf"^{name} = (\S+)\s*$", log.read_text(errors="replace"), re.M)
     if not found:
-        raise PlotError(f"{folder / 'run.log'}: {name} was not printed")
+        raise PlotError(f"{', '.join(map(str, logs))}: {name} was not printed")
     return float(found[-1])
 
 
@@ -125,7 +133,7 @@ def sweep_plot(run, png):
     axes.plot(line, line + dynamic_range, "--", color="grey", linewidth=0.8,
               label=f"noise-limited line, DR {dynamic_range:.1f} dB")
     axes.set_xlim(-105, 0)
-    axes.set_ylim(-10, 90)
+    axes.set_ylim(-20, 90)
     axes.set_xlabel("input amplitude (dBFS)")
     axes.set_ylabel("SNDR (dB)")
     axes.grid(True, linewidth=0.3)
@@ -170,7 +178,7 @@ def density_plot(model_runs, dc_runs, png, work):
         for vin, value in zip(inputs, error):
             print(f"model {corner}: vin {vin:+.2f} V, density error {value:+.3f} %")
         axes.plot(inputs, error, "o-", markersize=4, linewidth=1.0, label=f"model, {corner} parameters")
-        labels.append(run_label(folder, "model", corner, "model").split(" (")[0])
+        labels.append(run_label(folder, "model", corner, "model"))
     for run in dc_runs:
         vin, error, folder, corner = transistor_density(run)
         print(f"schematic {corner}: vin {vin:+.2f} V, density error {error:+.3f} %")
@@ -198,6 +206,12 @@ def wake_plot(run, png):
     time = columns["cm1"][0]
     if time[-1] < WAKE_READ:
         raise PlotError(f"{path}: the run ends at {time[-1]:.3g} s")
+    stop = re.search(r"Timestep too small; time = (\S+),", log_of(folder).read_text(errors="replace"))
+    if stop:
+        outcome = f"stopped with 'timestep too small' at {float(stop.group(1)) * 1e6:.2f} us, so no figure"
+    else:
+        outcome = (f"bias {printed(folder, 'bias_settle_pct'):.3f} %, "
+                   f"common mode {printed(folder, 'cm_settle_mv'):.4f} mV")
 
     plt, figure, (currents, levels) = figure_axes(rows=2)
     for name, label in (("iota1", "bias, OTA1 tail mirror"), ("icm1", "bias, OTA1 CMFB mirror"),
@@ -216,9 +230,8 @@ def wake_plot(run, png):
         axes.axvline(WAKE_READ * 1e6, color="black", linestyle="--", linewidth=0.8)
         axes.grid(True, linewidth=0.3)
     currents.set_title(run_label(folder, "wake", corner, "schematic")
-                       + f"\nenable at {WAKE_ENABLE * 1e6:g} us, settling read at {WAKE_READ * 1e6:g} us "
-                       f"(bias {printed(folder, 'bias_settle_pct'):.3f} %, common mode "
-                       f"{printed(folder, 'cm_settle_mv'):.4f} mV)", fontsize=9)
+                       + f"\nenable at {WAKE_ENABLE * 1e6:g} us, read at {WAKE_READ * 1e6:g} us; {outcome}",
+                       fontsize=9)
     save(plt, figure, png)
 
 
