@@ -87,6 +87,7 @@ let iota1 = abs(@n.xdut.xbias.xmo1.nsg13_lv_nmos[ids])
 let iota2 = abs(@n.xdut.xbias.xmo2.nsg13_lv_nmos[ids])
 let icm1 = abs(@n.xdut.xbias.xmo3.nsg13_lv_pmos[ids])
 let icm2 = abs(@n.xdut.xbias.xmo4.nsg13_lv_pmos[ids])
+* Waveform for the datasheet plot
 let ota1_m9 = abs(@n.xbranches1.xm9.nsg13_lv_pmos[ids])
 wrdata wake_wave.txt cm1 cm2 iota1 icm1 ota1_m9 v(ready)
 

@@ -331,12 +331,47 @@ corners in the ota1 bench (estimate, schematic, CI).
 Plots
 -----
 
-``make plots`` writes every plot below with ``model/plots.py`` from its own run folders
-(``build/runs``). Each plot's title names the bench, corner and day of the run and its source.
-The model plots recompute SNDR, SFDR and DR from the run's bitstreams and stop if they differ
-from the figures that the run printed.
+``make plots`` runs the benches below into ``build/runs`` and draws each plot with
+``model/plots.py`` (``make plots RUNS=FOLDER`` plots earlier runs again). Each title names the
+bench, corner and day of its run and the source. The script recomputes SNDR, SFDR, DR and the
+ones density from the bitstreams in the run folder and stops if they differ from the figures
+that the run printed.
 
-PLOTS
+The plots come from ``signoff sim`` runs of 25 December 2026 on the circuit of commit 979fd35,
+in which the wells' junction capacitance is a linear capacitor at its bias. That is later
+than the runs of the results table, so the model's figures differ slightly from the table's.
+
+.. figure:: model_spectrum.png
+
+   Output spectrum of the model at ff_hot, its worst corner: a -6 dBFS tone at 191.4 Hz over
+   65536 samples with a Hann window. From ``signoff sim signoff/mica_delta.toml model --corner
+   ff_hot`` (model), which printed SNDR 73.9 dB, SFDR 82.0 dBc and an in-band noise estimate of
+   1.34e-9 V².
+
+.. figure:: model_sweep.png
+
+   SNDR against input amplitude, from the same run (model): 12 amplitudes from -100 to -3 dBFS,
+   16384 samples each. The dashed line is the noise-limited fit, which gives a dynamic range of
+   81.8 dB. A 16384-sample record starts its flicker noise at a higher first bin than the
+   tone's 65536 samples, so the sweep reads 76.0 dB at -6 dBFS against 73.9 dB for the tone.
+
+.. figure:: ones_density.png
+
+   Ones density minus its ideal value (1 + Vin / 0.5 V) / 2 over 256 clocks. The lines are the
+   model at eleven DC inputs with the parameters of the ff_hot run above and of a tt run
+   (``signoff sim ... model --corner tt``, SNDR 74.6 dB), at most 0.47 % from ideal. The
+   square is the transistors at tt and vin = +0.25 V (``signoff sim signoff/mica_delta.toml dc
+   --corner tt --samples 0 --at vin=0.25``, schematic): 0.00 %, 0 decision errors in 265 and a
+   well forward voltage of 0.058 V. One count is 0.39 %. This plot is not the model_agreement
+   row, which has no bench yet.
+
+.. figure:: wake.png
+
+   Wake-up at tt from a long sleep, with the OTA outputs drifted to vdd (``signoff sim
+   signoff/mica_delta.toml wake --corner tt --samples 0``, schematic). This run stopped with
+   'timestep too small' at 70.31 us (design review V3), before the final reading and before
+   ready rises 32 clocks after enable, so it printed no settling figure. The table's wake figures come from
+   the CI run.
 
 A transistor-level tone spectrum is not available, because the whole-circuit tone run does
 not finish within its limit (tone_typical).

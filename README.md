@@ -23,6 +23,8 @@ The loop is CIFB with b1 = a1 = 0.25, c1 = 0.5 and a2 = 0.25, so NTF = (1 - z^-1
 first integrator shares Cs1 between input and reference, so its input and feedback
 coefficients match by construction. Every capacitor is an array of 125 fF cap_cmim units.
 
+The datasheet for designers using the macro is `doc/datasheet.rst`; `make plots` redraws its plots.
+
 ## Results
 
 The whole-circuit figures come from the schematic: transistors with junction areas, the
