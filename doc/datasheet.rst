@@ -58,9 +58,10 @@ Pins
      - digital out
      - asserted at clock 32 after enable, low whenever enable or rst_n is low
 
-The clock, vcm and the references come from outside the macro. Every figure below was taken
-with the input driven through 1 kOhm per side, each reference through 100 Ohm, the clock with
-2 ns edges through a kit inverter, and the bit loaded by a kit buffer and 20 fF.
+The clock, vcm and the references come from outside the macro. The whole-circuit figures
+below were taken with the input driven through 1 kOhm per side, each reference through
+100 Ohm, the clock with 2 ns edges through a kit inverter, and the bit loaded by a kit buffer
+and 20 fF.
 
 Operating conditions
 --------------------
@@ -352,8 +353,8 @@ than the runs of the results table, so the model's figures differ slightly from 
 
    SNDR against input amplitude, from the same run (model): 12 amplitudes from -100 to -3 dBFS,
    16384 samples each. The dashed line is the noise-limited fit, which gives a dynamic range of
-   81.8 dB. A 16384-sample record starts its flicker noise at a higher first bin than the
-   tone's 65536 samples, so the sweep reads 76.0 dB at -6 dBFS against 73.9 dB for the tone.
+   81.8 dB. Note that the sweep's shorter records read 76.0 dB at -6 dBFS, against 73.9 dB
+   for the 65536-sample tone.
 
 .. figure:: ones_density.png
 
@@ -370,8 +371,8 @@ than the runs of the results table, so the model's figures differ slightly from 
    Wake-up at tt from a long sleep, with the OTA outputs drifted to vdd (``signoff sim
    signoff/mica_delta.toml wake --corner tt --samples 0``, schematic). This run stopped with
    'timestep too small' at 70.31 us (design review V3), before the final reading and before
-   ready rises 32 clocks after enable, so it printed no settling figure. The table's wake figures come from
-   the CI run.
+   ready rises 32 clocks after enable, so it printed no settling figure. The table's wake
+   figures come from the CI run.
 
 A transistor-level tone spectrum is not available, because the whole-circuit tone run does
 not finish within its limit (tone_typical).
@@ -408,11 +409,12 @@ removed them (doc/failures.rst).
        vin = -0.25 V stops at 937.5 us
    * - wake_bias, wake_common_mode, wake_well_junction
      - 0.016 %, 0.0023 mV and 0.047 V at tt and ff_hot
-     - the ss_cold run stops at 39.06 us, ten clocks after the start
+     - the ss_cold run stops at 39.06 us, ten clocks after the start, and on the circuit of
+       the plots the tt run stops at 70.31 us
    * - powerdown_current
      - 362.4 nA at ff_hot (logic 278.6 nA, analog 83.8 nA)
-     - the kit-cell sequencer's own leakage and clock load; a counter on a switched rail cut the
-       sequencer to 90.9 nA but stopped every whole-circuit run (attempt 3)
+     - most of it is the kit-cell sequencer; a counter on a switched rail cut the sequencer
+       to 90.9 nA but stopped every whole-circuit run (attempt 3)
    * - model_agreement
      - not yet measured
      - the agreement bench is not built
