@@ -10,8 +10,8 @@ dwn2 vss inn dwell area=800p pj=120u
 * The junction capacitance is a linear capacitor at the wells' bias, because ngspice counts a
 * diode's charging current in its convergence test: at the short steps after a clock edge that
 * test cannot pass, and the run stopped with 'timestep too small'. Two wells of 56.1 fF area
-* and 56.5 fF sidewall capacitance at zero bias give 169 fF at 0.6 V reverse. The wells stay
-* within tens of millivolts of vcm, so the capacitance moves by well under 1 %.
+* and 56.5 fF sidewall capacitance at zero bias give 169 fF at 0.6 V reverse. The wells are
+* the summing nodes and stay near vcm, and the capacitance moves by about 0.3 % for 10 mV.
 cwp inp vss 169f
 cwn inn vss 169f
 .model dwell d is=4.05e-6 jsw=1.73e-11 n=1.01 xti=2.11 bv=13.5 ibv=1e-9 tnom=27

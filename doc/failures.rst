@@ -105,6 +105,28 @@ Loop and whole circuit
   no source breakpoints moved the stops to 58.60 us (powerdown) and 39.05 us (dc) and did
   not remove them. Every stop lies within a few tens of nanoseconds of a clock edge, with the
   step cut to 1.25e-19 s. The cause is not found (design review V3).
+- **A well diode could never converge at a short step.** ngspice's diode adds its charging
+  current and conductance to the current it tests for convergence, against an absolute
+  tolerance of 1 pA. At a step of 1 ps the 169 fF of an input's wells give 0.17 S, so the
+  test asks for a node that moves by under 10 pV between iterations, and below about 10 fs
+  it cannot pass at all. Once a clock edge had cut the step that far, the run could not
+  recover, which is why the stops named a well diode so often. Fix: the wells' junction
+  capacitance is a linear capacitor at its bias (``design/ota_wells.spice``), the diode keeps
+  the leakage and forward conduction. The ss_cold dc run at vin = -0.25 V and the ss_cold
+  wake run, both stopped before, then ran through at reltol 3e-5 (``signoff sim``, schematic).
+- **"Timestep too small" remains at looser settings.** At reltol 5e-4 with the linear well
+  capacitance, six of the nine dc points still stopped, each within 20 ns of a clock edge,
+  either while the comparator regenerates or as p1 starts to rise. The same six runs gave
+  the same stop times with the Sparse 1.3 solver in place of KLU, so the matrix solver is
+  not the cause; with ideal resistors in place of the kit's r3_cmc resistors four of six
+  still stopped, with the co-simulated sequencer replaced by sources two of five, and with
+  truncation control switched off (trtol 1000) all six stopped earlier, so the step is cut by
+  failed Newton iterations and not by the truncation error. The kit's PSP and resistor
+  models have no limiting. One explanation that fits is that ngspice restarts a failed
+  Newton solve from its last iterate and not from the last accepted point, and the
+  compiled (OSDI) models, unlike the built-in ones, do not predict their terminal voltages,
+  so one bad iterate at a clock edge is kept through every shorter step. It is not
+  confirmed (design review V3).
 - **Wake bench's operating point failed at ss_cold.** With the outputs started at vdd and the
   wells at vcm, gmin and source stepping both failed. Fix: ``rshunt=1e11`` in that bench only
   (10 pA at 1 V on each node, against bias currents of 300 nA and more).
