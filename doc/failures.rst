@@ -127,6 +127,26 @@ Loop and whole circuit
   compiled (OSDI) models, unlike the built-in ones, do not predict their terminal voltages,
   so one bad iterate at a clock edge is kept through every shorter step. It is not
   confirmed (design review V3).
+- **The stops follow the tolerance on small charges.** Where they happen the comparator's
+  latch is regenerating, with its outputs still millivolts apart, or p1 has just started to
+  rise. A charge of 100 fF at 1 mV is far below ``chgtol``, so ngspice's truncation check
+  bounds such a step only by ``reltol`` times ``chgtol`` and lets it grow towards the
+  latch's own time constant, where a backward-Euler step has no stable solution. Three dc
+  runs (ideal resistors, 300 clocks) that all stopped at reltol 5e-4 with chgtol 1e-13 gave:
+
+  ===================  =====================  ===============  ===================
+  reltol, chgtol       reltol x chgtol (C)    runs stopped     Newton iterations
+  ===================  =====================  ===============  ===================
+  5e-4, 1e-13          5e-17                  3 of 3           about 250,000
+  1e-4, 1e-14          1e-18                  1 of 3           556,000 to 578,000
+  1e-3, 1e-15          1e-18                  0 of 3           425,000 to 509,000
+  5e-4, 1e-15          5e-19                  0 of 3           569,000 to 622,000
+  ===================  =====================  ===============  ===================
+
+  The settings in use (3e-5 and 1e-13, 3e-18) take about 490,000. So a run stops less only
+  when it takes more steps, and no setting found is both safe and faster. reltol 1e-3 with
+  chgtol 1e-15 for every run stopped the wake run at tt (17.6 us) and the powerdown run at
+  ff_hot (93.8 us), the two benches with the kit-cell sequencer, so the settings were kept.
 - **Wake bench's operating point failed at ss_cold.** With the outputs started at vdd and the
   wells at vcm, gmin and source stepping both failed. Fix: ``rshunt=1e11`` in that bench only
   (10 pA at 1 V on each node, against bias currents of 300 nA and more).
