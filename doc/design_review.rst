@@ -127,9 +127,14 @@ table.
      - Mismatch samples 4 and 5, the tone and powerdown stop with 'timestep too small' at
        clock edges.
      - leaves rows unmeasured
-     - Not found. Iteration limit, gmin, a shunt on every node, trapezoidal integration and
-       a clock with smooth edges and no breakpoints each moved the stops without removing
-       them (doc/failures.rst).
+     - Found in part. The wells' junction diodes counted their charging current in the
+       convergence test, which cannot pass once a clock edge has cut the step below about
+       a picosecond, so a run could not recover; their capacitance is now a linear
+       capacitor. The remaining stops fall while the comparator regenerates or p1 starts
+       to rise and follow the tolerance on small charges (reltol times chgtol): tighter
+       settings stop less but cost as many steps or more, and none found is both safe and
+       faster (doc/failures.rst). Mismatch sample 5's operating point solves with a
+       1e11 Ohm shunt on every node in the rest state.
      - Signoff run of 25 December: the ss_cold dc run at vin = -0.25 V stopped at 441 us
        and mismatch sample 5 failed its operating point, so ones_density, well_junction,
        decision_errors and the mismatch rows stand in signoff/pending with tone_typical and
