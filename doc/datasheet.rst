@@ -153,9 +153,10 @@ Sources:
 - extracted: the drawn ota, capacitance-only extraction;
 - RTL and flow: the sequencer in Icarus, and through the stock OpenROAD flow.
 
-Runs: "CI" is the CI run of 25 December 2026 on commit 5a80bf4 (a fresh clone, 8 cores,
+Runs: "CI" is the CI run of 25 December 2026 on commit 845a188 (a fresh clone, 8 cores,
 ``signoff run`` of ``signoff/mica_delta.toml`` and ``signoff/ota.toml``); "sim" is a
-``signoff sim`` of the named bench on the same day. Rows in bold miss or are not measured.
+``signoff sim`` of the named bench on the same day, and "earlier CI" the CI run of that day on
+commit 5a80bf4. Rows in bold miss or are not measured.
 
 .. list-table::
    :header-rows: 1
@@ -178,33 +179,36 @@ Runs: "CI" is the CI run of 25 December 2026 on commit 5a80bf4 (a fresh clone, 8
      - model, sim of ``model``
    * - **tone_typical**
      - ≥ 70 dB
-     - not yet measured: the 2,089-clock tone had not finished at its 45-minute limit
+     - not yet measured: the 2,089-clock tone had not finished at its 45-minute limit; the
+       limit is now 15 minutes
      - tt
      - schematic, CI
    * - **ones_density**
      - ≤ 1.5 %
-     - 0.00 % at eight points; the ss_cold run at vin = -0.25 V stopped at 441 us
+     - 0.00 % at seven points; the ss_cold runs at vin = -0.25 V and 0 V stopped at 316.4 us
+       and 50.78 us
      - tt, ss_cold, ff_hot at vin = -0.25, 0, 0.25 V
      - schematic, CI
-   * - **ones_density_mismatch**
+   * - ones_density_mismatch
      - ≤ 1.5 %
-     - at most 0.39 % in the 13 runs that finished
+     - at most 0.39 % (one count) in all 16 runs
      - tt, vin = ±0.25 V, 8 samples
      - schematic, CI
    * - **model_agreement**
      - ≤ 1.5 %
-     - 0.00 % at eight points; the ss_cold run at vin = 0.25 V stopped at 617 us
+     - 0.00 % at seven points; the ss_cold runs at vin = -0.25 V and 0 V stopped, as the dc
+       bench's
      - tt, ss_cold, ff_hot at vin = -0.25, 0, 0.25 V
-     - model and schematic, sim
+     - model and schematic, CI
    * - **decision_errors**
      - 0
-     - 0 in each of the 21 dc runs that finished (265 decisions a run)
+     - 0 in each of the 23 dc runs that finished (265 decisions a run)
      - as ones_density and its samples
      - schematic, CI
    * - **well_junction**
      - ≤ 0.3 V
-     - 0.129 V
-     - ss_cold (tt 0.074, ff_hot 0.041)
+     - 0.129 V in the runs that finished
+     - ss_cold (tt 0.059, ff_hot 0.042)
      - schematic, CI
    * - input_switch
      - ≤ 50 uV
@@ -243,29 +247,30 @@ Runs: "CI" is the CI run of 25 December 2026 on commit 5a80bf4 (a fresh clone, 8
      - schematic, CI
    * - **wake_bias**
      - ≤ 2 %
-     - 0.016 % at tt, 0.013 % at ff_hot; the ss_cold run stopped at 39.06 us
-     - tt, ff_hot
-     - schematic, CI (ff_hot: sim of ``wake``)
+     - 0.25 % at ss_cold, 0.013 % at ff_hot; the tt run stopped at 70.31 us
+     - ss_cold, ff_hot
+     - schematic, CI
    * - **wake_common_mode**
      - ≤ 10 mV
-     - 0.0013 mV at tt, 0.0023 mV at ff_hot; the ss_cold run stopped
-     - tt, ff_hot
+     - 0.11 mV at ss_cold, 0.0023 mV at ff_hot; the tt run stopped
+     - ss_cold, ff_hot
      - schematic, CI
    * - **wake_well_junction**
      - ≤ 0.3 V
-     - 0.047 V at tt, 0.025 V at ff_hot; the ss_cold run stopped
-     - tt, ff_hot
+     - 0.124 V at ss_cold, 0.025 V at ff_hot; the tt run stopped
+     - ss_cold, ff_hot
      - schematic, CI
    * - **powerdown_current**
      - ≤ 300 nA
-     - 362 nA, missed (logic 279 nA, analog 84 nA), read 43 us after enable fell
+     - the CI run stopped at 125 us; 362 nA, missed (logic 279 nA, analog 84 nA), read 43 us
+       after enable fell, on the previous circuit
      - ff_hot
      - schematic, sim of ``powerdown``
-   * - active_power
+   * - **active_power**
      - ≤ 80 uW
-     - 49.2 uW (logic 0.07 uW)
+     - the CI run stopped at 39.06 us; 49.2 uW (logic 0.07 uW) on the previous circuit
      - tt
-     - schematic, CI
+     - schematic, earlier CI
    * - **sfdr_stretch** (stretch)
      - ≥ 85 dBc
      - 82.0 dBc, missed
@@ -398,26 +403,24 @@ removed them (doc/failures.rst).
      - reason
    * - tone_typical, decision_errors_tone
      - not yet measured
-     - the tone needs about 3 CPU-s a clock (about 100 minutes) against its 45-minute limit,
+     - the tone needs about 3 CPU-s a clock (about 100 minutes) against its limit in CI,
        and earlier runs stopped at 4.09 ms and 3.62 ms
    * - ones_density, well_junction, decision_errors
-     - 0.00 %, 0.129 V and 0 at eight points
-     - the ss_cold run at vin = -0.25 V stops at 441.4 us
-   * - ones_density_mismatch, decision_errors_mismatch
-     - 0.39 % and 0 in 13 runs
-     - sample 5 fails its transient operating point at both inputs, and sample 2 at
-       vin = -0.25 V stops at 937.5 us
+     - 0.00 %, 0.129 V and 0 at seven points
+     - the ss_cold runs at vin = -0.25 V and 0 V stop at 316.4 us and 50.78 us
    * - wake_bias, wake_common_mode, wake_well_junction
-     - 0.016 %, 0.0023 mV and 0.047 V at tt and ff_hot
-     - the ss_cold run stops at 39.06 us, ten clocks after the start, and on the circuit of
-       the plots the tt run stops at 70.31 us
+     - 0.25 %, 0.11 mV and 0.124 V at ss_cold and ff_hot
+     - the tt run stops at 70.31 us, before its final reading
+   * - active_power
+     - 49.2 uW on the previous circuit
+     - the tt run stops at 39.06 us
    * - powerdown_current
-     - 362.4 nA at ff_hot (logic 278.6 nA, analog 83.8 nA)
-     - most of it is the kit-cell sequencer; a counter on a switched rail cut the sequencer
+     - 362.4 nA at ff_hot (logic 278.6 nA, analog 83.8 nA) on the previous circuit
+     - the CI run stops at 125 us; most of the current is the kit-cell sequencer; a counter on a switched rail cut the sequencer
        to 90.9 nA but stopped every whole-circuit run (attempt 3)
    * - model_agreement
-     - 0.00 % at eight points, the model's density equal to the transistors'
-     - the transistors' run at ss_cold and vin = 0.25 V stops at 617.2 us
+     - 0.00 % at seven points, the model's density equal to the transistors'
+     - the transistors' runs at ss_cold and vin = -0.25 V and 0 V stop, as the dc bench's
    * - sfdr_stretch, sndr_stretch
      - 82.0 dBc and 73.7 dB at ff_hot
      - stretch rows, which gate nothing; the first OTA's flicker noise holds SNDR near 74 dB
@@ -426,4 +429,5 @@ removed them (doc/failures.rst).
 The whole-circuit benches simulate the ota's schematic, not the drawn ota, because the
 extracted ota (165 transistors against 29) made a dc run about three times slower. The drawn
 ota's amplifier rows are judged extracted on their own. The whole-circuit runs take about
-2.5 CPU-s a clock at tt, against 0.6 allowed, and the CI run took 72 minutes on 8 cores.
+3 CPU-s a clock at tt with eight runs on eight cores, against 0.6 allowed, and the CI run
+took 114 minutes on 8 cores.

@@ -30,18 +30,18 @@ The datasheet for designers using the macro is `doc/datasheet.rst`; `make plots`
 The whole-circuit figures come from the schematic: transistors with junction areas, the
 ota's schematic and estimated wire loads elsewhere. The drawn ota's amplifier rows come from
 its extracted layout (capacitance only), judged by `signoff/ota.toml`. Figures are from
-the CI run of 25 December 2026 (`../shared/tools/clean-ci` on commit 5a80bf4: a fresh clone,
-an empty HOME, 8 cores; "the CI run" below), except where a `signoff sim` of that day is
-named, and are the worst over the points listed. The CI run repeated every figure of an
-earlier `signoff run` in a working copy, stops included.
+the CI run of 25 December 2026 (`../shared/tools/clean-ci` on commit 845a188: a fresh clone,
+an empty HOME, 8 cores; "the CI run" below), except where a `signoff sim` or the earlier CI
+run of that day (commit 5a80bf4) is named, and are the worst over the points listed. CI runs
+repeat their figures, stops included; a change of circuit moves the stops.
 
 | row | limit | figure | where |
 |---|---|---|---|
 | tone_typical | ≥ 70 dB | **not measured**: the 2,089-clock tone had not finished at its 45-minute limit; it needs about 100 minutes | tt |
-| ones_density | ≤ 1.5 % | 0.00 % at eight points; **the ss_cold run at vin = -0.25 V stopped** with 'timestep too small' at 441 us | tt, ss_cold, ff_hot; vin -0.25, 0, 0.25 V |
-| ones_density_mismatch | ≤ 1.5 % | at most 0.39 % in the 13 runs that finished; **sample 5 fails its operating point** at both inputs and sample 2 at vin = -0.25 V stopped at 937.5 us | tt, vin ±0.25 V, 8 samples |
-| decision_errors (own row) | 0 | 0 in each of the 21 dc runs that finished (265 decisions a run) | as ones_density and its samples |
-| well_junction | ≤ 0.3 V | 0.129 V | ss_cold (tt 0.074 V, ff_hot 0.041 V) |
+| ones_density | ≤ 1.5 % | 0.00 % at seven points; **the ss_cold runs at vin = -0.25 V and 0 V stopped** with 'timestep too small' at 316.4 us and 50.78 us | tt, ss_cold, ff_hot; vin -0.25, 0, 0.25 V |
+| ones_density_mismatch | ≤ 1.5 % | at most 0.39 % (one count) in all 16 runs | tt, vin ±0.25 V, 8 samples |
+| decision_errors (own row) | 0 | 0 in each of the 23 dc runs that finished (265 decisions a run) | as ones_density and its samples |
+| well_junction | ≤ 0.3 V | 0.129 V in the runs that finished | ss_cold (tt 0.059 V, ff_hot 0.042 V; samples 0.083 V) |
 | input_switch | ≤ 50 uV | 7.8 uV | ss_cold (tt 4.5, ff_hot 6.4) |
 | ota1_gain | ≥ 50 dB | 58.9 dB extracted, 58.7 dB schematic | ff_hot (extracted: tt 61.9, ss_cold 63.4) |
 | ota1_phase_margin | ≥ 55 deg | 66.2 deg extracted, 68.6 deg schematic | ff_hot (extracted: tt 70.0, ss_cold 72.9) |
@@ -49,15 +49,15 @@ earlier `signoff run` in a working copy, stops included.
 | ota2_phase_margin | ≥ 55 deg | 89.2 deg extracted, 90.0 deg schematic | ff_hot |
 | ota2_cm_phase_margin | ≥ 55 deg | 76.2 deg extracted, 80.9 deg schematic | ff_hot |
 | bias_startup | ≤ 2 % | 0.00003 % | ss_cold (tt and ff_hot 0 %) |
-| wake_bias | ≤ 2 % | 0.016 % (tt); **the ss_cold run stopped** with 'timestep too small' at 39.06 us; 0.013 % at ff_hot in a `signoff sim` | tt, ss_cold, ff_hot |
-| wake_common_mode | ≤ 10 mV | 0.0013 mV (tt), 0.0023 mV (ff_hot); the ss_cold run stopped | tt, ss_cold, ff_hot |
-| wake_well_junction (own row) | ≤ 0.3 V | 0.047 V (tt), 0.025 V (ff_hot); the ss_cold run stopped | tt, ss_cold, ff_hot |
-| powerdown_current | ≤ 300 nA | **362 nA, missed** (logic 279 nA, analog 84 nA), read 43 us after enable fell, 0.85 % from the ten clocks before | ff_hot |
-| active_power | ≤ 80 uW | 49.2 uW (logic 0.07 uW) | tt |
+| wake_bias | ≤ 2 % | 0.25 % (ss_cold), 0.013 % (ff_hot); **the tt run stopped** with 'timestep too small' at 70.31 us | tt, ss_cold, ff_hot |
+| wake_common_mode | ≤ 10 mV | 0.11 mV (ss_cold), 0.0023 mV (ff_hot); the tt run stopped | tt, ss_cold, ff_hot |
+| wake_well_junction (own row) | ≤ 0.3 V | 0.124 V (ss_cold), 0.025 V (ff_hot); the tt run stopped (0.047 V up to the stop) | tt, ss_cold, ff_hot |
+| powerdown_current | ≤ 300 nA | **the ff_hot run stopped** at 125 us; 362 nA, missed (logic 279 nA, analog 84 nA), in a `signoff sim` of the previous circuit | ff_hot |
+| active_power | ≤ 80 uW | **the tt run stopped** at 39.06 us; 49.2 uW (logic 0.07 uW) in the earlier CI run | tt |
 | sndr | ≥ 70 dB | 73.7 dB (model, `signoff sim`) | ff_hot (tt 74.7, ss_cold 75.6) |
 | dynamic_range | ≥ 76 dB | 81.9 dB (model, `signoff sim`) | ff_hot (tt 82.8, ss_cold 83.6) |
 | sfdr_stretch, sndr_stretch (stretch) | ≥ 85 dBc, ≥ 76 dB | 82.0 dBc and 73.7 dB, missed (model, `signoff sim`) | ff_hot |
-| model_agreement | ≤ 1.5 % | 0.00 % at eight points, model and transistors both at 0.75, 0.5 and 0.25; **the ss_cold run at vin = 0.25 V stopped** with 'timestep too small' at 617 us (model against schematic, `signoff sim signoff/mica_delta.toml agreement --corner C --at vin=V` at each point, commit 19ae8a9) | tt, ss_cold, ff_hot; vin -0.25, 0, 0.25 V |
+| model_agreement | ≤ 1.5 % | 0.00 % at seven points, model and transistors both at 0.75, 0.5 and 0.25; **the ss_cold runs at vin = -0.25 V and 0 V stopped**, as the dc bench's (model against schematic) | tt, ss_cold, ff_hot; vin -0.25, 0, 0.25 V |
 | sequencer_bench | 0 | 0 failed of 3,997 checks (RTL in Icarus, `signoff sim` of the sequencer bench) | no corner |
 | sequencer_reset | 0 | 0 unknown of 1,600 output samples (the same run) | no corner |
 | flow_violations | 0 | 0 (stock OpenROAD flow, routed; `signoff sim` of the flow bench) | slow and fast Liberty |
@@ -165,26 +165,28 @@ likely found another crossing; it has not been examined.
 ### Run time
 
 Whole-circuit transients stay far over the plan's budget of 0.3 CPU-s a clock (findings R8
-and V2). In the CI run a 300-clock dc run took 690 to 855 CPU-s (ngspice's rusage), about
-2.5 CPU-s and 1,630 Newton iterations a clock at tt, with eight runs sharing the eight
-cores. No figure was taken on an idle core. The shorter clock generator cut the iterations by about 9 % and the CPU time
-by about 4 %, because its extra gates cost evaluation. Looser settings (reltol 5e-4 and 1e-3
-with trtol 7) would take 967 and 655 iterations a clock with every decision right, but
-stopped more runs (doc/failures.rst).
+and V2). In the CI run a 300-clock dc run took 783 to 1,082 CPU-s (ngspice's rusage), about
+3.1 CPU-s and 1,625 Newton iterations a clock at tt, with eight runs sharing the eight
+cores. No figure was taken on an idle core. Settings that stop less take as many Newton
+iterations or more (doc/failures.rst), so the runs keep reltol 3e-5.
 
 | bench | runs | time a run in the CI run |
 |---|---|---|
-| dc (300 clocks) | 9 corner and input points, 16 mismatch samples | 690 to 855 s (17,172 s in all) |
-| tone (2,089 clocks) | tt | ends at its 45-minute limit |
-| wake, power, powerdown (42 to 78 clocks, kit-cell sequencer) | one a corner | wake 1,973 s for three, power 1,427 s, powerdown 927 s |
-| agreement (the dc deck, then the model) | 9 corner and input points | 719 to 1,010 s of ngspice wall time for the transistors, two runs at a time on a loaded machine, plus about two minutes for the model (`signoff sim`, not the CI run) |
-| switch, startup, ota1, ota2 | every corner | under a minute |
+| dc (300 clocks) | 9 corner and input points, 16 mismatch samples | 783 to 1,082 CPU-s (20,114 CPU-s in all) |
+| agreement (the dc deck, then the model) | 9 corner and input points | 16,990 CPU-s of ngspice in all |
+| tone (2,089 clocks) | tt | ended at its 45-minute limit; the limit is now 15 minutes |
+| wake, power, powerdown (42 to 78 clocks, kit-cell sequencer) | one a corner | wake at ss_cold about 14 minutes; the tt wake, tt power and ff_hot powerdown runs stopped |
+| model | every corner | about two minutes |
+| switch, startup, ota1, ota2, sequencer, flow | every corner or none | about a minute each |
 
-The whole of `.ci/run` took 4,322 s (72 minutes) on 8 cores and ended SIGNOFF OPEN for
-`signoff/mica_delta.toml` and SIGNOFF PASS for `signoff/ota.toml`. Its runs took about 24,400
-CPU-s (about 410 CPU-minutes, from ngspice's rusage for dc and from wall time for the rest,
-each run on one thread), against CI's aims of 30 minutes and 200 CPU-minutes (ci_time and
-cpu_per_clock in `signoff/pending`).
+The whole of `.ci/run` took 6,817 s (114 minutes) on 8 cores. `signoff/ota.toml` ended
+SIGNOFF PASS; `signoff/mica_delta.toml` ended SIGNOFF FAIL, because its pending list still
+named the mismatch rows, which that run met, not the power run that stopped, and because
+the planted narrow-pair fault's model bench failed to solve at ss_cold instead of missing
+sndr there (see Faults); the list and the fault have been mended since. Its spec check alone took
+6,117 s: the tone started 55 minutes into it and ran on alone for its last 20 minutes, to
+its 45-minute limit. The limit is now 15 minutes, which takes those 20 minutes off. CI's aims are 30 minutes and 200
+CPU-minutes (ci_time and cpu_per_clock in `signoff/pending`).
 
 ## Blocks
 
@@ -220,7 +222,7 @@ make test       # builds the sequencer and the drawn ota, runs the Icarus testbe
 make flow       # the sequencer through the stock OpenROAD flow, routed, timed slow and fast with a 5 % derate (about a minute)
 ```
 
-The tone does not finish within its 45-minute limit (tone_typical in `signoff/pending`), so no
+The tone does not finish within its 15-minute limit in CI (tone_typical in `signoff/pending`), so no
 spectrum plot is committed and `make typical` ends with an error.
 
 The sequencer bench is `tests/rtl/sequencer_bench.sh`, which `make test-rtl` runs as well.
