@@ -375,3 +375,8 @@ Loop model
   the transistors gave 91 ones in 121 clocks (0.752) and the model 0.75 over its 256. No fix:
   the integration settings are shared by every whole-circuit run and are not changed for one
   bench, so the row stays in signoff/pending.
+- **Planted narrow-pair fault crashed instead of failing.** In the CI run of 25 December the
+  model bench on the copy with the narrowed pair gave 68.5 dB at tt and 68.3 dB at ff_hot,
+  but its ota deck failed the transient's operating point at ss_cold, and a crash is no
+  catch. The step ran after the DC sweeps, so its operating point started from the end of a
+  sweep. Fix: the step runs before the sweeps, from the rest state.

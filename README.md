@@ -247,6 +247,9 @@ The narrow pair raises the flicker noise at the wells about sevenfold (in-band e
 4.8e-9 V² against 1.05e-9). Applied to a copy of the project, the model bench at tt gave an
 SNDR of 68.5 dB (`signoff sim signoff/mica_delta.toml model --corner tt` in the copy, model
 from schematic block simulations), so sndr fails. Its dynamic range of 76.5 dB still passed.
+In the CI run the fault's model bench also gave 68.3 dB at ff_hot but failed to solve the ota
+deck's step at ss_cold, which the fault check counts as a crash; the step now runs before the
+DC sweeps (doc/failures.rst), and the clean model bench gives the same figures as before.
 
 The counter fault was checked by applying its patch to a copy and running the sequencer bench
 there (`signoff sim`: 2,281 failed checks, 0 unknown outputs). `signoff run --only faults` was
