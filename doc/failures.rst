@@ -379,4 +379,7 @@ Loop model
   model bench on the copy with the narrowed pair gave 68.5 dB at tt and 68.3 dB at ff_hot,
   but its ota deck failed the transient's operating point at ss_cold, and a crash is no
   catch. The step ran after the DC sweeps, so its operating point started from the end of a
-  sweep. Fix: the step runs before the sweeps, from the rest state.
+  sweep. The step now runs before the sweeps, from the rest state, and solves (the clean
+  bench gives the same figures as before), but with the narrowed pair a point of the DC
+  transfer sweep at ss_cold still fails its operating point, so the fault stands in
+  signoff/pending.

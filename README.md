@@ -183,7 +183,7 @@ The whole of `.ci/run` took 6,817 s (114 minutes) on 8 cores. `signoff/ota.toml`
 SIGNOFF PASS; `signoff/mica_delta.toml` ended SIGNOFF FAIL, because its pending list still
 named the mismatch rows, which that run met, not the power run that stopped, and because
 the planted narrow-pair fault's model bench failed to solve at ss_cold instead of missing
-sndr there (see Faults); the list and the fault have been mended since. Its spec check alone took
+sndr there (see Faults). The list has been mended since, and the fault stands in it. Its spec check alone took
 6,117 s: the tone started 55 minutes into it and ran on alone for its last 20 minutes, to
 its 45-minute limit. The limit is now 15 minutes, which takes those 20 minutes off. CI's aims are 30 minutes and 200
 CPU-minutes (ci_time and cpu_per_clock in `signoff/pending`).
@@ -248,8 +248,10 @@ The narrow pair raises the flicker noise at the wells about sevenfold (in-band e
 SNDR of 68.5 dB (`signoff sim signoff/mica_delta.toml model --corner tt` in the copy, model
 from schematic block simulations), so sndr fails. Its dynamic range of 76.5 dB still passed.
 In the CI run the fault's model bench also gave 68.3 dB at ff_hot but failed to solve the ota
-deck's step at ss_cold, which the fault check counts as a crash; the step now runs before the
-DC sweeps (doc/failures.rst), and the clean model bench gives the same figures as before.
+deck's step at ss_cold, which the fault check counts as a crash. The step now runs before
+the DC sweeps and solves, and the clean model bench gives the same figures as before, but a
+point of the DC sweep at ss_cold still fails with the narrowed pair, so the fault stands in
+`signoff/pending` (doc/failures.rst).
 
 The counter fault was checked by applying its patch to a copy and running the sequencer bench
 there (`signoff sim`: 2,281 failed checks, 0 unknown outputs). `signoff run --only faults` was
