@@ -169,14 +169,14 @@ commit 5a80bf4. Rows in bold miss or are not measured.
      - source, run
    * - sndr
      - ≥ 70 dB
-     - 73.7 dB
-     - ff_hot (tt 74.7, ss_cold 75.6)
-     - model, sim of ``model``
+     - 73.9 dB
+     - ff_hot (tt 74.6, ss_cold 75.6)
+     - model, CI
    * - dynamic_range
      - ≥ 76 dB
-     - 81.9 dB
+     - 81.8 dB
      - ff_hot (tt 82.8, ss_cold 83.6)
-     - model, sim of ``model``
+     - model, CI
    * - **tone_typical**
      - ≥ 70 dB
      - not yet measured: the 2,089-clock tone had not finished at its 45-minute limit; the
@@ -275,37 +275,37 @@ commit 5a80bf4. Rows in bold miss or are not measured.
      - ≥ 85 dBc
      - 82.0 dBc, missed
      - ff_hot
-     - model, sim of ``model``
+     - model, CI
    * - **sndr_stretch** (stretch)
      - ≥ 76 dB
-     - 73.7 dB, missed
+     - 73.9 dB, missed
      - ff_hot
-     - model, sim of ``model``
+     - model, CI
    * - sequencer_bench
      - 0
      - 0 failed of 3,997 checks
      - no corner
-     - RTL, sim of ``sequencer``
+     - RTL, CI
    * - sequencer_reset
      - 0
      - 0 unknown of 1,600 output samples
      - no corner
-     - RTL, sim of ``sequencer``
+     - RTL, CI
    * - flow_violations
      - 0
      - 0, routed
      - slow and fast Liberty
-     - flow, sim of ``flow``
+     - flow, CI
    * - flow_setup
      - ≥ 0 ns
      - 9.10 ns
      - slow and fast Liberty, 5 % derate
-     - flow, sim of ``flow``
+     - flow, CI
    * - flow_hold
      - ≥ 0 ns
      - 0.119 ns
      - slow and fast Liberty, 5 % derate
-     - flow, sim of ``flow``
+     - flow, CI
 
 Other figures of the CI run (schematic): integrator swings at most 0.37 V (OTA1) and 0.23 V
 (OTA2) differential at vin = ±0.25 V, bias and OTA supply current 40.7 uA at tt. Untrimmed
@@ -317,7 +317,7 @@ In-band noise (estimate)
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the
 in-band noise is an estimate from .noise and kT/C. The model bench prints it as
-``noise_inband_v2``, referred to the input over the 1 kHz band (model, sim of ``model``):
+``noise_inband_v2``, referred to the input over the 1 kHz band (model, CI):
 
 .. list-table::
    :header-rows: 1
@@ -327,7 +327,7 @@ in-band noise is an estimate from .noise and kT/C. The model bench prints it as
    * - tt
      - 1.05e-9
    * - ss_cold
-     - 0.84e-9
+     - 0.85e-9
    * - ff_hot
      - 1.34e-9
 
@@ -422,7 +422,7 @@ removed them (doc/failures.rst).
      - 0.00 % at seven points, the model's density equal to the transistors'
      - the transistors' runs at ss_cold and vin = -0.25 V and 0 V stop, as the dc bench's
    * - sfdr_stretch, sndr_stretch
-     - 82.0 dBc and 73.7 dB at ff_hot
+     - 82.0 dBc and 73.9 dB at ff_hot
      - stretch rows, which gate nothing; the first OTA's flicker noise holds SNDR near 74 dB
        and needs a flicker-cancelling mode
 

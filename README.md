@@ -54,13 +54,13 @@ repeat their figures, stops included; a change of circuit moves the stops.
 | wake_well_junction (own row) | ≤ 0.3 V | 0.124 V (ss_cold), 0.025 V (ff_hot); the tt run stopped (0.047 V up to the stop) | tt, ss_cold, ff_hot |
 | powerdown_current | ≤ 300 nA | **the ff_hot run stopped** at 125 us; 362 nA, missed (logic 279 nA, analog 84 nA), in a `signoff sim` of the previous circuit | ff_hot |
 | active_power | ≤ 80 uW | **the tt run stopped** at 39.06 us; 49.2 uW (logic 0.07 uW) in the earlier CI run | tt |
-| sndr | ≥ 70 dB | 73.7 dB (model, `signoff sim`) | ff_hot (tt 74.7, ss_cold 75.6) |
-| dynamic_range | ≥ 76 dB | 81.9 dB (model, `signoff sim`) | ff_hot (tt 82.8, ss_cold 83.6) |
-| sfdr_stretch, sndr_stretch (stretch) | ≥ 85 dBc, ≥ 76 dB | 82.0 dBc and 73.7 dB, missed (model, `signoff sim`) | ff_hot |
+| sndr | ≥ 70 dB | 73.9 dB (model, CI run) | ff_hot (tt 74.6, ss_cold 75.6) |
+| dynamic_range | ≥ 76 dB | 81.8 dB (model, CI run) | ff_hot (tt 82.8, ss_cold 83.6) |
+| sfdr_stretch, sndr_stretch (stretch) | ≥ 85 dBc, ≥ 76 dB | 82.0 dBc and 73.9 dB, missed (model, CI run) | ff_hot |
 | model_agreement | ≤ 1.5 % | 0.00 % at seven points, model and transistors both at 0.75, 0.5 and 0.25; **the ss_cold runs at vin = -0.25 V and 0 V stopped**, as the dc bench's (model against schematic) | tt, ss_cold, ff_hot; vin -0.25, 0, 0.25 V |
-| sequencer_bench | 0 | 0 failed of 3,997 checks (RTL in Icarus, `signoff sim` of the sequencer bench) | no corner |
+| sequencer_bench | 0 | 0 failed of 3,997 checks (RTL in Icarus, CI run) | no corner |
 | sequencer_reset | 0 | 0 unknown of 1,600 output samples (the same run) | no corner |
-| flow_violations | 0 | 0 (stock OpenROAD flow, routed; `signoff sim` of the flow bench) | slow and fast Liberty |
+| flow_violations | 0 | 0 (stock OpenROAD flow, routed; CI run) | slow and fast Liberty |
 | flow_setup | ≥ 0 ns | 9.10 ns (the 10 ns bound on enable and rst_n; clock paths about 3.1 us), same run | slow and fast Liberty, 5 % derate |
 | flow_hold | ≥ 0 ns | 0.119 ns (the synchroniser's two flip-flops, fast corner), same run | slow and fast Liberty, 5 % derate |
 
@@ -108,14 +108,14 @@ SFDR come from a -6 dBFS tone at 191.4 Hz over 65536 samples with a Hann window 
 16384 samples each, as the mean of SNDR minus input level over the noise-limited points
 (at most -20 dBFS, SNDR 6 to 60 dB), which is full scale over the input whose SNDR is 0 dB.
 
-Figures of `signoff sim signoff/mica_delta.toml model` at each corner (model, from schematic
-block simulations):
+Figures of the model bench at each corner in the CI run (model, from schematic block
+simulations; the gain, GBW, noise and offset columns are the fitted parameters):
 
 | corner | SNDR (dB) | SFDR (dBc) | DR (dB) | gain (dB) | GBW (MHz) | in-band noise estimate (V²) | comparator offset (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | 74.7 | 82.3 | 82.8 | 61.8 | 2.34 | 1.05e-9 | -17.0 |
-| ss_cold | 75.6 | 82.7 | 83.6 | 63.3 | 1.72 | 0.84e-9 | -18.9 |
-| ff_hot | 73.7 | 82.0 | 81.9 | 58.7 | 3.24 | 1.34e-9 | -15.2 |
+| tt | 74.6 | 82.3 | 82.8 | 61.8 | 2.34 | 1.05e-9 | -17.0 |
+| ss_cold | 75.6 | 82.7 | 83.6 | 63.3 | 1.72 | 0.85e-9 | -18.9 |
+| ff_hot | 73.9 | 82.0 | 81.8 | 58.7 | 3.24 | 1.34e-9 | -15.2 |
 
 The -6 dBFS tone swings OTA1 to at most 0.34 V and OTA2 to 0.26 to 0.28 V differential,
 as in the ideal loop.
