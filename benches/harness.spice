@@ -36,3 +36,12 @@ cbit bit_out 0 20f
 * INTEGRATION
 * Gear, because trapezoidal steps stalled at clock edges with the kit-cell sequencer.
 .option method=gear
+
+* OPERATING POINT
+* Every bench starts in power-down or in the drifted state after a long sleep, where the OTAs'
+* outputs, first-stage and Miller nodes float, and the operating point failed with gmin and
+* source stepping (the wake run at ss_cold, mismatch sample 5 in dc). A 1e11 Ohm shunt on every
+* node, 10 pA at 1 V against bias currents of 300 nA and more, lets it solve. On a 5 pF summing
+* node it leaks under 1e-5 of the integrator's state a clock, and it adds about 2 nA to the
+* supply current in power-down.
+.option rshunt=1e11

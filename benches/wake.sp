@@ -31,11 +31,6 @@ xrs rs_top rs_bot 0 rppd w=0.5u l=82u b=3
 vrsi rs_bot 0 0
 btk tk 0 v=temper+273.15
 
-* In this drifted state the operating point failed at ss_cold (gmin and source stepping both). A
-* 1e11 Ohm shunt on every node, 10 pA at 1 V against bias currents of 300 nA and more, lets it
-* solve; on the 5 pF summing nodes it moves the common mode by under 1 mV in the run.
-.option rshunt=1e11
-
 .control
 save i(vrsi) v(tk) v(ready)
 save v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.s1p) v(xdut.s1n) v(xdut.xota1.tail)
