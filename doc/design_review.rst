@@ -135,7 +135,7 @@ table.
        to rise and follow the tolerance on small charges (reltol times chgtol): tighter
        settings stop less but cost as many steps or more, and none found is both safe and
        faster (doc/failures.rst). Mismatch sample 5's operating point solves with a
-       1e11 Ohm shunt on every node in the rest state.
+       1e11 Ohm shunt on every node, set in the harness.
      - CI run of 25 December (commit 845a188): every mismatch sample ran through (at most
        0.39 %, 0 decision errors), and so did the ss_cold wake run. The ss_cold dc runs at
        vin = -0.25 V and 0 V stopped at 316.4 us and 50.78 us, the tt wake run at 70.31 us,

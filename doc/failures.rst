@@ -148,8 +148,15 @@ Loop and whole circuit
   chgtol 1e-15 for every run stopped the wake run at tt (17.6 us) and the powerdown run at
   ff_hot (93.8 us), the two benches with the kit-cell sequencer, so the settings were kept.
 - **Wake bench's operating point failed at ss_cold.** With the outputs started at vdd and the
-  wells at vcm, gmin and source stepping both failed. Fix: ``rshunt=1e11`` in that bench only
-  (10 pA at 1 V on each node, against bias currents of 300 nA and more).
+  wells at vcm, gmin and source stepping both failed. Fix: ``rshunt=1e11`` (10 pA at 1 V on
+  each node, against bias currents of 300 nA and more), first in that bench alone and now in
+  ``benches/harness.spice`` (next note).
+- **Mismatch sample 5 failed its operating point in dc.** In power-down the OTAs' first-stage
+  and Miller nodes float as well as the summing nodes and outputs, and with the mismatch of
+  sample 5 gmin and source stepping both failed at vin = +0.25 and -0.25 V ('singular matrix'
+  at OTA2's Miller node), in every CI run. Fix: the 1e11 Ohm shunt of the wake bench moved into
+  ``benches/harness.spice`` for every whole-circuit bench. In the CI run of 25 December on
+  845a188 all 16 mismatch runs then ran through.
 - **Wake figures printed after a stopped run.** The figures were built from measures of a run
   that had stopped, and a first test of the run's length used ``<``, which ngspice's control
   language reads as a redirection. Fix: the run's last time is compared with ``lt`` and a short
