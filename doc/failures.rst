@@ -387,6 +387,14 @@ Loop model
   but its ota deck failed the transient's operating point at ss_cold, and a crash is no
   catch. The step ran after the DC sweeps, so its operating point started from the end of a
   sweep. The step now runs before the sweeps, from the rest state, and solves (the clean
-  bench gives the same figures as before), but with the narrowed pair a point of the DC
-  transfer sweep at ss_cold still fails its operating point, so the fault stands in
-  signoff/pending.
+  bench gives the same figures as before), but with the narrowed pair every point of the DC
+  sweeps at ss_cold failed Newton's method at the harness's reltol of 3e-5 (even with 500
+  iterations a point) and fell back on a transient operating point, which took ten minutes
+  and failed at one point. At reltol 1e-3 the same sweeps solve in 24 s. The sweeps, which
+  the fit reads for the gm curve and the clipping levels, now run at 1e-3; the operating
+  point, AC and step stay at the harness's setting (clean model bench: vlin moves in its
+  fifth digit, SNDR by 0.06 to 0.09 dB through the seeded noise). The narrowed pair's ota
+  then had a DC gain of 78 in one of its two AC runs at ss_cold, below the gain of 10 times
+  ten that the GBW fit needed; for a DC gain below 100 the fit now reads DC gain times the
+  -3 dB frequency (test in tests/test_model.py). With both, the planted fault's model bench
+  gives 68.6, 68.6 and 68.3 dB at tt, ss_cold and ff_hot (``signoff sim`` on a patched copy).

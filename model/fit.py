@@ -93,7 +93,7 @@ def gm_curve(vid, current):
 # AC
 def gain_bandwidth(frequency, magnitude):
     """Gain-bandwidth product of the single-pole region, where the gain lies between 10 and a
-    tenth of its DC value.
+    tenth of its DC value, or for a DC gain below 100, the DC gain times the -3 dB frequency.
 
     The product is read there, not at the unity-gain crossing, because the pair's own
     capacitances feed the wells through to the output and can hold the gain near 1 over
@@ -103,9 +103,25 @@ def gain_bandwidth(frequency, magnitude):
     if np.any(frequency <= 0) or np.any(magnitude <= 0):
         raise FitError("AC gain: frequencies and magnitudes must be positive")
     region = (magnitude > 10) & (magnitude < magnitude[0] / 10)
-    if np.count_nonzero(region) < 3:
-        raise FitError(f"AC gain: fewer than 3 points between a gain of 10 and {magnitude[0] / 10:.3g}")
-    return float(np.median(magnitude[region] * frequency[region]))
+    if np.count_nonzero(region) >= 3:
+        return float(np.median(magnitude[region] * frequency[region]))
+    if magnitude[0] < 100:
+        return _pole_product(frequency, magnitude)
+    raise FitError(f"AC gain: fewer than 3 points between a gain of 10 and {magnitude[0] / 10:.3g}")
+
+
+def _pole_product(frequency, magnitude):
+    """DC gain times the -3 dB frequency: the product of an amplifier whose DC gain is below
+    100, where no region lies between a gain of 10 and a tenth of its DC value."""
+    level = magnitude[0] / math.sqrt(2)
+    below = np.flatnonzero(magnitude < level)
+    if below.size == 0 or below[0] == 0:
+        raise FitError(f"AC gain: a DC gain of {magnitude[0]:.3g} that never falls by 3 dB")
+    k = below[0]
+    # log-frequency interpolation between the two points around the -3 dB level
+    share = (magnitude[k - 1] - level) / (magnitude[k - 1] - magnitude[k])
+    corner = math.exp(math.log(frequency[k - 1]) + share * math.log(frequency[k] / frequency[k - 1]))
+    return float(magnitude[0] * corner)
 
 
 # STEP

@@ -68,9 +68,17 @@ def test_gain_bandwidth_ignores_a_feedthrough_floor():
     assert fit.gain_bandwidth(frequency, magnitude) == pytest.approx(1.5e6, rel=0.05)
 
 
+def test_gain_bandwidth_of_a_low_gain_single_pole():
+    frequency = np.geomspace(1, 1e9, 181)
+    magnitude = np.abs(60 / (1 + 1j * frequency / 25e3))
+    assert fit.gain_bandwidth(frequency, magnitude) == pytest.approx(1.5e6, rel=0.01)
+
+
 def test_gain_bandwidth_without_a_single_pole_region_fails():
     frequency = np.geomspace(1, 1e3, 31)
     with pytest.raises(fit.FitError, match="fewer than 3 points"):
+        fit.gain_bandwidth(frequency, np.full(31, 1000.0))
+    with pytest.raises(fit.FitError, match="never falls by 3 dB"):
         fit.gain_bandwidth(frequency, np.full(31, 10.0))
 
 

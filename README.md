@@ -244,14 +244,13 @@ deliberate test bug.
 | `tests/faults/counter_without_enable.patch`: the sequencer's counter cleared by rst_n alone | signoff/mica_delta.toml | sequencer_bench (sequencer bench) |
 
 The narrow pair raises the flicker noise at the wells about sevenfold (in-band estimate
-4.8e-9 V² against 1.05e-9). Applied to a copy of the project, the model bench at tt gave an
-SNDR of 68.5 dB (`signoff sim signoff/mica_delta.toml model --corner tt` in the copy, model
-from schematic block simulations), so sndr fails. Its dynamic range of 76.5 dB still passed.
-In the CI run the fault's model bench also gave 68.3 dB at ff_hot but failed to solve the ota
-deck's step at ss_cold, which the fault check counts as a crash. The step now runs before
-the DC sweeps and solves, and the clean model bench gives the same figures as before, but a
-point of the DC sweep at ss_cold still fails with the narrowed pair, so the fault stands in
-`signoff/pending` (doc/failures.rst).
+4.8e-9 V² against 1.05e-9). Applied to a copy of the project, the model bench gave an SNDR of
+68.6, 68.6 and 68.3 dB at tt, ss_cold and ff_hot (`signoff sim signoff/mica_delta.toml model
+--corner tt,ss_cold,ff_hot` in the copy, model from schematic block simulations), so sndr
+fails at every corner; its dynamic range of 76.4 to 76.9 dB still passes. In the CI run of
+25 December on 845a188 the fault's ota deck failed to solve at ss_cold, which the fault check
+counts as a crash; its DC sweeps now run at reltol 1e-3 and the GBW fit reads a low-gain
+amplifier at its -3 dB frequency (doc/failures.rst).
 
 The counter fault was checked by applying its patch to a copy and running the sequencer bench
 there (`signoff sim`: 2,281 failed checks, 0 unknown outputs). `signoff run --only faults` was
