@@ -153,7 +153,7 @@ Sources:
 - extracted: the drawn ota, capacitance-only extraction;
 - RTL and flow: the sequencer in Icarus, and through the stock OpenROAD flow.
 
-Runs: "CI" is the CI run of 25 December 2026 on commit 845a188 (a fresh clone, 8 cores,
+Runs: "CI" is the CI run of 25 December 2026 on commit 4ff7c6c (a fresh clone, 8 cores,
 ``signoff run`` of ``signoff/mica_delta.toml`` and ``signoff/ota.toml``); "sim" is a
 ``signoff sim`` of the named bench on the same day, and "earlier CI" the CI run of that day on
 commit 5a80bf4. Rows in bold miss or are not measured.
@@ -169,7 +169,7 @@ commit 5a80bf4. Rows in bold miss or are not measured.
      - source, run
    * - sndr
      - ≥ 70 dB
-     - 73.9 dB
+     - 73.8 dB
      - ff_hot (tt 74.6, ss_cold 75.6)
      - model, CI
    * - dynamic_range
@@ -179,8 +179,8 @@ commit 5a80bf4. Rows in bold miss or are not measured.
      - model, CI
    * - **tone_typical**
      - ≥ 70 dB
-     - not yet measured: the 2,089-clock tone had not finished at its 45-minute limit; the
-       limit is now 15 minutes
+     - not yet measured: the 2,089-clock tone had not finished at its 15-minute limit; it
+       needs about 100 minutes
      - tt
      - schematic, CI
    * - **ones_density**
@@ -278,7 +278,7 @@ commit 5a80bf4. Rows in bold miss or are not measured.
      - model, CI
    * - **sndr_stretch** (stretch)
      - ≥ 76 dB
-     - 73.9 dB, missed
+     - 73.8 dB, missed
      - ff_hot
      - model, CI
    * - sequencer_bench
@@ -422,7 +422,7 @@ removed them (doc/failures.rst).
      - 0.00 % at seven points, the model's density equal to the transistors'
      - the transistors' runs at ss_cold and vin = -0.25 V and 0 V stop, as the dc bench's
    * - sfdr_stretch, sndr_stretch
-     - 82.0 dBc and 73.9 dB at ff_hot
+     - 82.0 dBc and 73.8 dB at ff_hot
      - stretch rows, which gate nothing; the first OTA's flicker noise holds SNDR near 74 dB
        and needs a flicker-cancelling mode
 

@@ -33,14 +33,14 @@ table.
      - breaks a row
      - Rest bias 0 to 0.1 V reverse from a replica referred to vcm; large pair and wells.
      - ``dc.well_forward_v`` at every corner (row well_junction); ota1 prints
-       ``rest_reverse_v``. dc (CI run of 25 December, commit 845a188): 0.023 to 0.129 V (ss_cold) at the seven points that finished, and at most 0.083 V in the mismatch samples, against 0.3 V; rest reverse bias 0.031 V (ss_cold) to 0.053 V (ff_hot). The ss_cold figure rose from 0.056 V with the output-stage gate resistor of V4.
+       ``rest_reverse_v``. dc (CI runs of 25 December, commits 845a188 and 4ff7c6c): 0.023 to 0.129 V (ss_cold) at the seven points that finished, and at most 0.083 V in the mismatch samples, against 0.3 V; rest reverse bias 0.031 V (ss_cold) to 0.053 V (ff_hot). The ss_cold figure rose from 0.056 V with the output-stage gate resistor of V4.
    * - R3
      - Bulk drive divides gm by about eight, so the pair's flicker noise referred to the
        wells is about 64 times its gate-referred value.
      - breaks two rows
      - Pair of at least 500 um2 a device (750 um2 built); noise budget 1.2e-9 V2.
      - ota1 runs ``.noise`` and prints ``noise_inband_v2`` (an estimate). CI run: 7.2e-10 to 7.5e-10 V2 over the three corners (estimate), against 1.2e-9 V2.
-       The model bench fits its flicker noise from the same circuit's ``.noise`` (rows sndr and dynamic_range). ``signoff sim`` of the model at each corner: in-band estimate 0.84e-9 to 1.34e-9 V2, SNDR 73.7 to 75.6 dB, DR 81.9 to 83.6 dB (model); the planted narrow pair (``tests/faults/narrow_pair.patch``) gives 4.8e-9 V2 and 68.5 dB at tt.
+       The model bench fits its flicker noise from the same circuit's ``.noise`` (rows sndr and dynamic_range). ``signoff sim`` of the model at each corner: in-band estimate 0.84e-9 to 1.34e-9 V2, SNDR 73.7 to 75.6 dB, DR 81.9 to 83.6 dB (model); the planted narrow pair (``tests/faults/narrow_pair.patch``) gives 4.8e-9 V2 and 68.3 to 68.6 dB at every corner, and the CI run of 25 December (commit 4ff7c6c) caught it.
    * - R4
      - A CMFB acting on the second stage alone leaves the first stage's output to the
        balance of tail and load currents.
@@ -78,10 +78,10 @@ table.
      - CI CPU: 34 or more 288-clock transistor runs at about 1.2 CPU-s a clock.
      - breaks the CI limit
      - Runs counted; whole-circuit transient held at 0.3 CPU-s a clock.
-     - Measured from the run folders of the CI run of 25 December (commit 845a188). Not met:
-       a 300-clock dc run takes 783 to 1,082 CPU-s with eight runs sharing eight cores (about
-       3.1 s a clock at tt); the 2,089-clock tone would need about 100 minutes and is limited
-       to 15. Listed
+     - Measured from the run folders of the CI run of 25 December (commit 4ff7c6c). Not met:
+       a 300-clock dc run takes 677 to 849 CPU-s with eight runs sharing eight cores (about
+       2.4 s a clock at tt); the 2,089-clock tone would need about 100 minutes and is limited
+       to 15; the whole of CI took 72 minutes. Listed
        in signoff/pending (cpu_per_clock, ci_time), with the CI run's time in the README.
    * - W1
      - After a long sleep the outputs drift to vdd while the wells stay near vcm; on
@@ -112,7 +112,7 @@ table.
        rise, and latches not split 20 ns after it); project rows decision_errors,
        decision_errors_mismatch and decision_errors_tone hold it at 0. 133-clock dc runs at
        tt, vin = +0.25 V (drawn ota): 0 of 99 at reltol 3e-5, 5e-4 and 1e-3 (trtol 1 and 7),
-       6 of 99 at 3e-3 (doc/failures.rst). CI run of 25 December (commit 845a188, reltol 3e-5): 0 in each of the 23 dc runs that
+       6 of 99 at 3e-3 (doc/failures.rst). CI runs of 25 December (commits 845a188 and 4ff7c6c, reltol 3e-5): 0 in each of the 23 dc runs that
        finished, 265 decisions a run.
    * - V2
      - Most steps fall in the 50 ns after each clock edge, where the clock generator's gates
@@ -136,7 +136,7 @@ table.
        settings stop less but cost as many steps or more, and none found is both safe and
        faster (doc/failures.rst). Mismatch sample 5's operating point solves with a
        1e11 Ohm shunt on every node, set in the harness.
-     - CI run of 25 December (commit 845a188): every mismatch sample ran through (at most
+     - CI runs of 25 December (commits 845a188 and 4ff7c6c): every mismatch sample ran through (at most
        0.39 %, 0 decision errors), and so did the ss_cold wake run. The ss_cold dc runs at
        vin = -0.25 V and 0 V stopped at 316.4 us and 50.78 us, the tt wake run at 70.31 us,
        the tt power run at 39.06 us and the ff_hot powerdown run at 125 us, so their rows
@@ -150,7 +150,7 @@ table.
        gate filter is now 200 kOhm with no capacitor.
      - wake (schematic, ss_cold): 14.1 % with the old filter, 0.25 % with the new one;
        ota1 common-mode phase margin 64.3 deg at ff_hot (schematic), 59.5 deg on the drawn ota.
-       The CI run of 25 December (commit 845a188) gave 0.25 % (ss_cold) and 0.013 % (ff_hot);
+       The CI runs of 25 December (commits 845a188 and 4ff7c6c) gave 0.25 % (ss_cold) and 0.013 % (ff_hot);
        the tt run stopped with 'timestep too small' at 70.31 us (V3, signoff/pending).
    * - V5
      - The integrating capacitors had their bottom plates on the summing nodes.

@@ -30,14 +30,16 @@ The datasheet for designers using the macro is `doc/datasheet.rst`; `make plots`
 The whole-circuit figures come from the schematic: transistors with junction areas, the
 ota's schematic and estimated wire loads elsewhere. The drawn ota's amplifier rows come from
 its extracted layout (capacitance only), judged by `signoff/ota.toml`. Figures are from
-the CI run of 25 December 2026 (`../shared/tools/clean-ci` on commit 845a188: a fresh clone,
-an empty HOME, 8 cores; "the CI run" below), except where a `signoff sim` or the earlier CI
+the CI run of 25 December 2026 (`../shared/tools/clean-ci` on commit 4ff7c6c: a fresh clone,
+an empty HOME, 8 cores; "the CI run" below), except where a `signoff sim` or an earlier CI
 run of that day (commit 5a80bf4) is named, and are the worst over the points listed. CI runs
-repeat their figures, stops included; a change of circuit moves the stops.
+repeat their figures, stops included: every transistor figure of the CI run is the same as in
+the run before it on commit 845a188, whose circuit it shares. A change of circuit moves the
+stops.
 
 | row | limit | figure | where |
 |---|---|---|---|
-| tone_typical | ≥ 70 dB | **not measured**: the 2,089-clock tone had not finished at its 45-minute limit; it needs about 100 minutes | tt |
+| tone_typical | ≥ 70 dB | **not measured**: the 2,089-clock tone had not finished at its 15-minute limit (nor at 45 minutes in the run on 845a188); it needs about 100 minutes | tt |
 | ones_density | ≤ 1.5 % | 0.00 % at seven points; **the ss_cold runs at vin = -0.25 V and 0 V stopped** with 'timestep too small' at 316.4 us and 50.78 us | tt, ss_cold, ff_hot; vin -0.25, 0, 0.25 V |
 | ones_density_mismatch | ≤ 1.5 % | at most 0.39 % (one count) in all 16 runs | tt, vin ±0.25 V, 8 samples |
 | decision_errors (own row) | 0 | 0 in each of the 23 dc runs that finished (265 decisions a run) | as ones_density and its samples |
@@ -54,9 +56,9 @@ repeat their figures, stops included; a change of circuit moves the stops.
 | wake_well_junction (own row) | ≤ 0.3 V | 0.124 V (ss_cold), 0.025 V (ff_hot); the tt run stopped (0.047 V up to the stop) | tt, ss_cold, ff_hot |
 | powerdown_current | ≤ 300 nA | **the ff_hot run stopped** at 125 us; 362 nA, missed (logic 279 nA, analog 84 nA), in a `signoff sim` of the previous circuit | ff_hot |
 | active_power | ≤ 80 uW | **the tt run stopped** at 39.06 us; 49.2 uW (logic 0.07 uW) in the earlier CI run | tt |
-| sndr | ≥ 70 dB | 73.9 dB (model, CI run) | ff_hot (tt 74.6, ss_cold 75.6) |
+| sndr | ≥ 70 dB | 73.8 dB (model, CI run) | ff_hot (tt 74.6, ss_cold 75.6) |
 | dynamic_range | ≥ 76 dB | 81.8 dB (model, CI run) | ff_hot (tt 82.8, ss_cold 83.6) |
-| sfdr_stretch, sndr_stretch (stretch) | ≥ 85 dBc, ≥ 76 dB | 82.0 dBc and 73.9 dB, missed (model, CI run) | ff_hot |
+| sfdr_stretch, sndr_stretch (stretch) | ≥ 85 dBc, ≥ 76 dB | 82.0 dBc and 73.8 dB, missed (model, CI run) | ff_hot |
 | model_agreement | ≤ 1.5 % | 0.00 % at seven points, model and transistors both at 0.75, 0.5 and 0.25; **the ss_cold runs at vin = -0.25 V and 0 V stopped**, as the dc bench's (model against schematic) | tt, ss_cold, ff_hot; vin -0.25, 0, 0.25 V |
 | sequencer_bench | 0 | 0 failed of 3,997 checks (RTL in Icarus, CI run) | no corner |
 | sequencer_reset | 0 | 0 unknown of 1,600 output samples (the same run) | no corner |
@@ -115,7 +117,7 @@ simulations; the gain, GBW, noise and offset columns are the fitted parameters):
 |---|---|---|---|---|---|---|---|
 | tt | 74.6 | 82.3 | 82.8 | 61.8 | 2.34 | 1.05e-9 | -17.0 |
 | ss_cold | 75.6 | 82.7 | 83.6 | 63.3 | 1.72 | 0.85e-9 | -18.9 |
-| ff_hot | 73.9 | 82.0 | 81.8 | 58.7 | 3.24 | 1.34e-9 | -15.2 |
+| ff_hot | 73.8 | 82.0 | 81.8 | 58.7 | 3.24 | 1.34e-9 | -15.2 |
 
 The -6 dBFS tone swings OTA1 to at most 0.34 V and OTA2 to 0.26 to 0.28 V differential,
 as in the ideal loop.
@@ -165,27 +167,26 @@ likely found another crossing; it has not been examined.
 ### Run time
 
 Whole-circuit transients stay far over the plan's budget of 0.3 CPU-s a clock (findings R8
-and V2). In the CI run a 300-clock dc run took 783 to 1,082 CPU-s (ngspice's rusage), about
-3.1 CPU-s and 1,625 Newton iterations a clock at tt, with eight runs sharing the eight
-cores. No figure was taken on an idle core. Settings that stop less take as many Newton
+and V2). In the CI run a 300-clock dc run took 677 to 849 CPU-s (ngspice's rusage), about
+2.4 CPU-s and 1,630 Newton iterations a clock at tt (731 CPU-s and 489,761 iterations at
+vin = 0), with eight runs sharing the eight cores. No figure was taken on an idle core. Settings that stop less take as many Newton
 iterations or more (doc/failures.rst), so the runs keep reltol 3e-5.
 
 | bench | runs | time a run in the CI run |
 |---|---|---|
-| dc (300 clocks) | 9 corner and input points, 16 mismatch samples | 783 to 1,082 CPU-s (20,114 CPU-s in all) |
-| agreement (the dc deck, then the model) | 9 corner and input points | 16,990 CPU-s of ngspice in all |
-| tone (2,089 clocks) | tt | ended at its 45-minute limit; the limit is now 15 minutes |
-| wake, power, powerdown (42 to 78 clocks, kit-cell sequencer) | one a corner | wake at ss_cold about 14 minutes; the tt wake, tt power and ff_hot powerdown runs stopped |
+| dc (300 clocks) | 9 corner and input points, 16 mismatch samples | 677 to 849 CPU-s where the run finished (17,262 CPU-s in all) |
+| agreement (the dc deck, then the model) | 9 corner and input points | 6,585 CPU-s of ngspice in all |
+| tone (2,089 clocks) | tt | ended at its 15-minute limit |
+| wake, power, powerdown (42 to 78 clocks, kit-cell sequencer) | one a corner | wake 13 minutes at ff_hot and 14 at ss_cold; the tt wake (5.5 minutes), tt power (3) and ff_hot powerdown (10) runs stopped |
 | model | every corner | about two minutes |
 | switch, startup, ota1, ota2, sequencer, flow | every corner or none | about a minute each |
 
-The whole of `.ci/run` took 6,817 s (114 minutes) on 8 cores. `signoff/ota.toml` ended
-SIGNOFF PASS; `signoff/mica_delta.toml` ended SIGNOFF FAIL, because its pending list still
-named the mismatch rows, which that run met, not the power run that stopped, and because
-the planted narrow-pair fault's model bench failed to solve at ss_cold instead of missing
-sndr there (see Faults). The list has been mended since, and the fault stands in it. Its spec check alone took
-6,117 s: the tone started 55 minutes into it and ran on alone for its last 20 minutes, to
-its 45-minute limit. The limit is now 15 minutes, which takes those 20 minutes off. CI's aims are 30 minutes and 200
+The whole of `.ci/run` took 4,348 s (72 minutes) on 8 cores and exited 0: `signoff/ota.toml`
+ended SIGNOFF PASS, and `signoff/mica_delta.toml` SIGNOFF OPEN with every failed item on its
+pending list and all three of its planted faults caught. Its spec check took 4,104 s; the last
+run to end was the wake at ss_cold, which started 54 minutes into it. The whole-circuit runs
+took about 470 CPU-minutes, 397 of them in the dc and agreement runs. The run before it, on
+845a188, took 6,817 s, when the tone's limit was 45 minutes. CI's aims are 30 minutes and 200
 CPU-minutes (ci_time and cpu_per_clock in `signoff/pending`).
 
 ## Blocks
@@ -234,7 +235,8 @@ regenerates the gm/ID and delay tables in `sizing/tables/`.
 ## Planted faults
 
 Each fault is a patch applied to a copy by `signoff run`, and its first lines say that it is a
-deliberate test bug.
+deliberate test bug. In the CI run every fault was caught: three of three in
+`signoff/mica_delta.toml` (198 s) and one of one in `signoff/ota.toml`.
 
 | fault | configuration | must fail |
 |---|---|---|
@@ -250,11 +252,10 @@ The narrow pair raises the flicker noise at the wells about sevenfold (in-band e
 fails at every corner; its dynamic range of 76.4 to 76.9 dB still passes. In the CI run of
 25 December on 845a188 the fault's ota deck failed to solve at ss_cold, which the fault check
 counts as a crash; its DC sweeps now run at reltol 1e-3 and the GBW fit reads a low-gain
-amplifier at its -3 dB frequency (doc/failures.rst).
+amplifier at its -3 dB frequency (doc/failures.rst), and the CI run on 4ff7c6c caught it.
 
-The counter fault was checked by applying its patch to a copy and running the sequencer bench
-there (`signoff sim`: 2,281 failed checks, 0 unknown outputs). `signoff run --only faults` was
-not used for it, because it reruns every bench of the configuration on a clean copy first.
+The counter fault, applied to a copy by hand, made the sequencer bench report 2,281 failed
+checks and 0 unknown outputs (`signoff sim` in the copy).
 
 ## Layout of the repository
 
