@@ -147,6 +147,19 @@ Loop and whole circuit
   when it takes more steps, and no setting found is both safe and faster. reltol 1e-3 with
   chgtol 1e-15 for every run stopped the wake run at tt (17.6 us) and the powerdown run at
   ff_hot (93.8 us), the two benches with the kit-cell sequencer, so the settings were kept.
+- **Where the stops of the CI run on 4ff7c6c fall.** All five stopped runs stop at or just
+  after the start of a falling edge of the bench's clock source (clk rising): dc at ss_cold
+  at 50.781 us (13 periods exactly) and 316.425 us (81 periods and 19 ns), wake at tt at
+  70.313 us (18 periods and 0.6 ns), power at tt at 39.063 us (10 periods) and powerdown at
+  ff_hot at 125.000 us (32 periods). The dc run at ss_cold and vin = 0 V, replayed to 51 us
+  from the CI run's deck (37 CPU-s), accepts the breakpoint itself as its last point, with
+  no node moved by more than 2 mV over the five points before it; the next step then fails
+  Newton's method at every length down to 1.25e-19 s, naming a well diode. itl4 = 100 does
+  not carry it; each of trtol 20, chgtol 1e-14, gmin 1e-11, abstol 1e-11, vntol 1e-5 and a
+  20 ns maximum step does (chgtol 1e-14 at 1.7 times the CPU, the 20 ns step at 1.3 times),
+  and reltol 1e-4 stops at 31.27 us instead. So more iterations do not help, and a single
+  replay cannot tell a cure from a moved stop; the settings stay (integration_settings in
+  signoff/pending).
 - **Wake bench's operating point failed at ss_cold.** With the outputs started at vdd and the
   wells at vcm, gmin and source stepping both failed. Fix: ``rshunt=1e11`` (10 pA at 1 V on
   each node, against bias currents of 300 nA and more), first in that bench alone and now in
