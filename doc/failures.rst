@@ -159,7 +159,12 @@ Loop and whole circuit
   20 ns maximum step does (chgtol 1e-14 at 1.7 times the CPU, the 20 ns step at 1.3 times),
   and reltol 1e-4 stops at 31.27 us instead. So more iterations do not help, and a single
   replay cannot tell a cure from a moved stop; the settings stay (integration_settings in
-  signoff/pending).
+  signoff/pending). ngspice's source fits the explanation in the note above: after a failed
+  Newton solve the transient loop cuts the step without restoring the node voltages of the
+  last accepted point, and the OSDI load evaluates the compiled models at the node voltages
+  of the last iterate, while the built-in devices predict theirs from the accepted states.
+  A failed solve at a clock edge would then poison every shorter retry. No run has
+  confirmed it, and no setting of stock ngspice restores the accepted voltages.
 - **Wake bench's operating point failed at ss_cold.** With the outputs started at vdd and the
   wells at vcm, gmin and source stepping both failed. Fix: ``rshunt=1e11`` (10 pA at 1 V on
   each node, against bias currents of 300 nA and more), first in that bench alone and now in
