@@ -164,7 +164,7 @@ Loop and whole circuit
   last accepted point, and the OSDI load evaluates the compiled models at the node voltages
   of the last iterate, while the built-in devices predict theirs from the accepted states.
   A failed solve at a clock edge would then poison every shorter retry. No run has
-  confirmed it, and no setting of stock ngspice restores the accepted voltages.
+  confirmed it, and no setting of ngspice 45 was found that restores the accepted voltages.
 - **Wake bench's operating point failed at ss_cold.** With the outputs started at vdd and the
   wells at vcm, gmin and source stepping both failed. Fix: ``rshunt=1e11`` (10 pA at 1 V on
   each node, against bias currents of 300 nA and more), first in that bench alone and now in
