@@ -102,17 +102,17 @@ def gain_bandwidth(frequency, magnitude):
     frequency, magnitude = _curve(frequency, magnitude, 3, "AC gain")
     if np.any(frequency <= 0) or np.any(magnitude <= 0):
         raise FitError("AC gain: frequencies and magnitudes must be positive")
-    region = (magnitude > 10) & (magnitude < magnitude[0] / 10)
-    if np.count_nonzero(region) >= 3:
-        return float(np.median(magnitude[region] * frequency[region]))
     if magnitude[0] < 100:
         return _pole_product(frequency, magnitude)
-    raise FitError(f"AC gain: fewer than 3 points between a gain of 10 and {magnitude[0] / 10:.3g}")
+    region = (magnitude > 10) & (magnitude < magnitude[0] / 10)
+    if np.count_nonzero(region) < 3:
+        raise FitError(f"AC gain: fewer than 3 points between a gain of 10 and {magnitude[0] / 10:.3g}")
+    return float(np.median(magnitude[region] * frequency[region]))
 
 
 def _pole_product(frequency, magnitude):
-    """DC gain times the -3 dB frequency: the product of an amplifier whose DC gain is below
-    100, where no region lies between a gain of 10 and a tenth of its DC value."""
+    """DC gain times the -3 dB frequency, for an amplifier whose DC gain is below 100 and so
+    has no region between a gain of 10 and a tenth of its DC value."""
     level = magnitude[0] / math.sqrt(2)
     below = np.flatnonzero(magnitude < level)
     if below.size == 0 or below[0] == 0:

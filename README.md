@@ -169,8 +169,9 @@ likely found another crossing; it has not been examined.
 Whole-circuit transients stay far over the plan's budget of 0.3 CPU-s a clock (findings R8
 and V2). In the CI run a 300-clock dc run took 677 to 849 CPU-s (ngspice's rusage), about
 2.4 CPU-s and 1,630 Newton iterations a clock at tt (731 CPU-s and 489,761 iterations at
-vin = 0), with eight runs sharing the eight cores. No figure was taken on an idle core. Settings that stop less take as many Newton
-iterations or more (doc/failures.rst), so the runs keep reltol 3e-5.
+vin = 0), with eight runs sharing the eight cores. No figure was taken on an idle core.
+Settings that stop less take as many Newton iterations or more (doc/failures.rst), so the
+runs keep reltol 3e-5.
 
 | bench | runs | time a run in the CI run |
 |---|---|---|
