@@ -153,7 +153,8 @@ Sources:
 - extracted: the drawn ota, capacitance-only extraction;
 - RTL and flow: the sequencer in Icarus, and through the stock OpenROAD flow.
 
-Runs: "CI" is the CI run of 25 December 2026 on commit 4ff7c6c (a fresh clone, 8 cores,
+Runs: "CI" is the CI run of 25 December 2026 on commit 4ff7c6c, whose figures a second one on
+8e7f8ac repeated (a fresh clone, 8 cores,
 ``signoff run`` of ``signoff/mica_delta.toml`` and ``signoff/ota.toml``); "sim" is a
 ``signoff sim`` of the named bench on the same day, and "earlier CI" the CI run of that day on
 commit 5a80bf4. Rows in bold miss or are not measured.

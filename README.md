@@ -187,7 +187,9 @@ ended SIGNOFF PASS, and `signoff/mica_delta.toml` SIGNOFF OPEN with every failed
 pending list and all three of its planted faults caught. Its spec check took 4,104 s; the last
 run to end was the wake at ss_cold, which started 54 minutes into it. The whole-circuit runs
 took about 470 CPU-minutes, 397 of them in the dc and agreement runs. The run before it, on
-845a188, took 6,817 s, when the tone's limit was 45 minutes. CI's aims are 30 minutes and 200
+845a188, took 6,817 s, when the tone's limit was 45 minutes. A second clean-clone run, on
+8e7f8ac (the GBW fit's branches reordered, the README rewrapped), exited 0 after 4,436 s with
+the same verdicts, faults and figures, stops included. CI's aims are 30 minutes and 200
 CPU-minutes (ci_time and cpu_per_clock in `signoff/pending`).
 
 ## Blocks
