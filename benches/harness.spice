@@ -21,8 +21,11 @@ rinp inp_src inp 1k
 rinn inn_src inn 1k
 
 * CLOCK AND CONTROLS THROUGH KIT CELLS
-* clk rises at the start of each period, so phi1 is the first half.
-vclk clk_src 0 pulse({vdd} 0 0 2n 2n {period/2-2n} {period})
+* clk rises at the start of each period, so phi1 is the first half. The source is
+* piecewise linear because ngspice's pulse source dropped the breakpoint at the end of some
+* edges: the next step then crossed the whole edge, Newton's method failed, and every
+* shorter retry started from the failed iterate and ended in 'timestep too small'.
+.include clock_pwl.spice
 xclk clk clk_src vdd_bench 0 sg13g2_inv_1
 xenable enable enable_src vdd_bench 0 sg13g2_buf_1
 xreset rst_n rst_n_src vdd_bench 0 sg13g2_buf_1
