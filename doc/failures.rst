@@ -165,6 +165,29 @@ Loop and whole circuit
   of the last iterate, while the built-in devices predict theirs from the accepted states.
   A failed solve at a clock edge would then poison every shorter retry. No run has
   confirmed it, and no setting of ngspice 45 was found that restores the accepted voltages.
+- **'Timestep too small' is a Newton solve that diverged, and retries that start from it.**
+  A trap on the first invalid floating-point operation (a library preloaded into ngspice for
+  the diagnosis, not part of the project) stopped each replayed run inside the compiled PSP
+  model, evaluated at node voltages of 1e6 V and more: power at tt (39.06 us), dc at ss_cold
+  and 0 V (50.78 us) and wake at tt (70.31 us). From there every node is NaN, which
+  ngspice's ngdebug reports as 'node vcm is nan'. After a failed solve ngspice cuts the step
+  and starts again from the last iterate, and the compiled models are evaluated at that
+  iterate, so once it has diverged every shorter step fails as well. This is why no
+  tolerance or iteration limit helped.
+- **Clock edges crossed in one step.** In the power and dc runs above, the step that diverged
+  was the first after a falling edge of the clock source, and it was 10 ns long: ngspice's
+  pulse source had not set the breakpoint at the end of that edge. The harness clock alone
+  skips it at the 10th, 13th and 15th falling edge, and the accepted edge time then lies an
+  ulp or two below the period multiple. Fix: the harness clock is a piecewise-linear source
+  written by ``benches/clock_pwl.py``, whose breakpoints are its own corner times. The power
+  run at tt (49.2 uW) and the powerdown run at ff_hot (367.7 nA) then ran through, with the
+  same Newton iteration count in the dc run at tt (``signoff sim``, schematic).
+- **Latches regenerating within one long step, still open.** With the piecewise-linear clock
+  the wake run at tt still stops at 70.31 us, where a 0.8 ns step crosses the clock edge
+  while the sequencer's counter flip-flop (a kit cell) switches, and the ss_cold dc runs stop
+  18 to 19 ns after an edge (433.6 us at -0.25 V, 675.8 us at 0 V), where a 2.1 ns step meets
+  the comparator's latch and SR latch as they regenerate. Newton's method wanders through the
+  latch nodes for tens of iterations and diverges (design review V3).
 - **Wake bench's operating point failed at ss_cold.** With the outputs started at vdd and the
   wells at vcm, gmin and source stepping both failed. Fix: ``rshunt=1e11`` (10 pA at 1 V on
   each node, against bias currents of 300 nA and more), first in that bench alone and now in
