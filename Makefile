@@ -8,7 +8,7 @@ BUILD := build/rtl
 
 .PHONY: all setup rtl flow layout layout-rules layout-plot test test-python test-rtl typical signoff crossings sizing plots clean
 
-all: setup rtl design/cmim_arrays.spice layout
+all: setup rtl build/clock_pwl.spice design/cmim_arrays.spice layout
 
 # SET-UP
 build/setup.stamp: requirements.txt
@@ -45,6 +45,11 @@ rtl: $(BUILD)/sequencer_cosim.vvp $(BUILD)/sequencer_cells.spice
 # The sequencer through the stock OpenROAD flow, routed, in build/flow
 flow:
 	$(PYTHON) flow/orfs.py
+
+# WHOLE-CIRCUIT CLOCK
+build/clock_pwl.spice: benches/clock_pwl.py
+	mkdir -p build
+	$(PYTHON) $< $@
 
 design/cmim_arrays.spice: design/cmim_arrays.py
 	$(PYTHON) $< $@

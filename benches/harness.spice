@@ -24,8 +24,10 @@ rinn inn_src inn 1k
 * clk rises at the start of each period, so phi1 is the first half. The source is
 * piecewise linear because ngspice's pulse source dropped the breakpoint at the end of some
 * edges: the next step then crossed the whole edge, Newton's method failed, and every
-* shorter retry started from the failed iterate and ended in 'timestep too small'.
-.include clock_pwl.spice
+* shorter retry started from the failed iterate and ended in 'timestep too small'. The
+* script that writes it (benches/clock_pwl.py, run by make) also keeps the steps short where
+* the latches switch.
+.include ../build/clock_pwl.spice
 xclk clk clk_src vdd_bench 0 sg13g2_inv_1
 xenable enable enable_src vdd_bench 0 sg13g2_buf_1
 xreset rst_n rst_n_src vdd_bench 0 sg13g2_buf_1

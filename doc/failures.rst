@@ -182,12 +182,17 @@ Loop and whole circuit
   written by ``benches/clock_pwl.py``, whose breakpoints are its own corner times. The power
   run at tt (49.2 uW) and the powerdown run at ff_hot (367.7 nA) then ran through, with the
   same Newton iteration count in the dc run at tt (``signoff sim``, schematic).
-- **Latches regenerating within one long step, still open.** With the piecewise-linear clock
-  the wake run at tt still stops at 70.31 us, where a 0.8 ns step crosses the clock edge
-  while the sequencer's counter flip-flop (a kit cell) switches, and the ss_cold dc runs stop
-  18 to 19 ns after an edge (433.6 us at -0.25 V, 675.8 us at 0 V), where a 2.1 ns step meets
-  the comparator's latch and SR latch as they regenerate. Newton's method wanders through the
-  latch nodes for tens of iterations and diverges (design review V3).
+- **Latches regenerating within one long step.** With the piecewise-linear clock alone the
+  wake run at tt still stopped at 70.31 us, where a 0.8 ns step crossed the clock edge while
+  the sequencer's counter flip-flop (a kit cell) switched, and the ss_cold dc runs stopped 18
+  to 19 ns after an edge (433.6 us at -0.25 V, 675.8 us at 0 V), where a 2.1 ns step met the
+  comparator's latch and SR latch as they regenerated. Newton's method wandered through the
+  latch nodes for tens of iterations and diverged. Fix: the clock's falling edge is drawn in
+  eight pieces and its low level repeated every nanosecond from 3 to 30 ns after it, so each
+  corner is a breakpoint after which ngspice restarts with a short step, in the window where
+  the flip-flops, the clock generator and the comparator switch. All three runs then ran
+  through (``signoff sim``, schematic), at the cost of 12 % more Newton iterations in the dc
+  run at tt (546,831 against 486,490) and 40 % more time points.
 - **Wake bench's operating point failed at ss_cold.** With the outputs started at vdd and the
   wells at vcm, gmin and source stepping both failed. Fix: ``rshunt=1e11`` (10 pA at 1 V on
   each node, against bias currents of 300 nA and more), first in that bench alone and now in

@@ -24,9 +24,11 @@ def harness_benches():
             yield deck
 
 
-# COMMITTED OUTPUT
-def test_committed_clock_matches_its_generator():
-    assert (BENCHES / "clock_pwl.spice").read_text() == clock_pwl.deck()
+# HARNESS
+def test_harness_includes_the_built_clock():
+    harness = (BENCHES / "harness.spice").read_text()
+    assert re.search(r"^\.include \.\./build/clock_pwl\.spice$", harness, re.MULTILINE)
+    assert "pulse(" not in harness
 
 
 def test_clock_period_is_the_harness_period():
@@ -43,13 +45,36 @@ def test_clock_runs_past_every_whole_circuit_bench(deck):
 
 
 # WAVEFORM
-def test_each_period_falls_then_rises_with_two_nanosecond_edges():
+def level(text):
+    if text == "0":
+        return 0.0
+    match = re.fullmatch(r"\{vdd(?:\*([0-9.]+))?\}", text)
+    assert match, f"no level in {text!r}"
+    return float(match.group(1) or 1.0)
+
+
+def test_each_period_is_a_pulse_with_two_nanosecond_edges():
     points = clock_pwl.corners(periods=3)
     times = [time for time, _ in points]
     assert times == sorted(times)
-    assert [level for _, level in points[:4]] == ["{vdd}", "0", "0", "{vdd}"]
-    assert points[5][0] - points[4][0] == pytest.approx(2e-9)
-    assert points[8][0] == pytest.approx(2 * clock_pwl.PERIOD)
+    for time, text in points:
+        phase = time % clock_pwl.PERIOD
+        if phase < 2e-9:
+            expected = 1 - phase / 2e-9
+        elif phase < clock_pwl.PERIOD / 2:
+            expected = 0.0
+        else:
+            expected = min(1.0, (phase - clock_pwl.PERIOD / 2) / 2e-9)
+        assert level(text) == pytest.approx(expected, abs=1e-9), time
+
+
+def test_breakpoints_every_nanosecond_after_the_falling_edge():
+    times = [time for time, _ in clock_pwl.corners(periods=2)]
+    after = [time - clock_pwl.PERIOD for time in times if clock_pwl.PERIOD <= time < clock_pwl.PERIOD + 31e-9]
+    gaps = [later - earlier for earlier, later in zip(after, after[1:])]
+    assert after[-1] == pytest.approx(30e-9)
+    assert max(gaps) <= 1e-9 + 1e-15
+    assert max(gap for gap, time in zip(gaps, after) if time < 2e-9) <= 0.25e-9 + 1e-15
 
 
 # BAD INPUT
