@@ -344,22 +344,21 @@ bench, corner and day of its run and the source. The script recomputes SNDR, SFD
 ones density from the bitstreams in the run folder and stops if they differ from the figures
 that the run printed.
 
-The plots come from ``signoff sim`` runs of 25 December 2026 on the circuit of commit 979fd35,
-in which the wells' junction capacitance is a linear capacitor at its bias. That is later
-than the runs of the results table, so the model's figures differ slightly from the table's.
+The plots come from ``signoff sim`` runs of 25 December 2026 on the circuit of commit e5027b1,
+the circuit of the CI run in the results table.
 
 .. figure:: model_spectrum.png
 
    Output spectrum of the model at ff_hot, its worst corner: a -6 dBFS tone at 191.4 Hz over
    65536 samples with a Hann window. From ``signoff sim signoff/mica_delta.toml model --corner
-   ff_hot`` (model), which printed SNDR 73.9 dB, SFDR 82.0 dBc and an in-band noise estimate of
+   ff_hot`` (model), which printed SNDR 73.8 dB, SFDR 82.0 dBc and an in-band noise estimate of
    1.34e-9 V².
 
 .. figure:: model_sweep.png
 
    SNDR against input amplitude, from the same run (model): 12 amplitudes from -100 to -3 dBFS,
    16384 samples each. The dashed line is the noise-limited fit, which gives a dynamic range of
-   81.8 dB. Note that the sweep's shorter records read 76.0 dB at -6 dBFS, against 73.9 dB
+   81.8 dB. Note that the sweep's shorter records read 75.8 dB at -6 dBFS, against 73.8 dB
    for the 65536-sample tone.
 
 .. figure:: ones_density.png
@@ -369,16 +368,15 @@ than the runs of the results table, so the model's figures differ slightly from 
    (``signoff sim ... model --corner tt``, SNDR 74.6 dB), at most 0.47 % from ideal. The
    square is the transistors at tt and vin = +0.25 V (``signoff sim signoff/mica_delta.toml dc
    --corner tt --samples 0 --at vin=0.25``, schematic): 0.00 %, 0 decision errors in 265 and a
-   well forward voltage of 0.058 V. One count is 0.39 %. The model_agreement row comes from
+   well forward voltage of 0.072 V. One count is 0.39 %. The model_agreement row comes from
    the agreement bench, not from this plot.
 
 .. figure:: wake.png
 
    Wake-up at tt from a long sleep, with the OTA outputs drifted to vdd (``signoff sim
-   signoff/mica_delta.toml wake --corner tt --samples 0``, schematic). This run stopped with
-   'timestep too small' at 70.31 us (design review V3), before the final reading and before
-   ready rises 32 clocks after enable, so it printed no settling figure. The table's wake
-   figures come from the CI run.
+   signoff/mica_delta.toml wake --corner tt --samples 0``, schematic). Enable rises at 5 us and
+   the branch currents are read at 25 us: 0.016 % from their final values, with the outputs'
+   common mode 0.0013 mV from its final value. ready rises 32 clocks after enable.
 
 A transistor-level tone spectrum is not available, because the whole-circuit tone run does
 not finish within its limit (tone_typical).
