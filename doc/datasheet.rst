@@ -153,11 +153,9 @@ Sources:
 - extracted: the drawn ota, capacitance-only extraction;
 - RTL and flow: the sequencer in Icarus, and through the stock OpenROAD flow.
 
-Runs: "CI" is the CI run of 25 December 2026 on commit 4ff7c6c, whose figures a second one on
-8e7f8ac repeated (a fresh clone, 8 cores,
+Runs: "CI" is the CI run of 25 December 2026 on commit e5027b1 (a fresh clone, 8 cores,
 ``signoff run`` of ``signoff/mica_delta.toml`` and ``signoff/ota.toml``); "sim" is a
-``signoff sim`` of the named bench on the same day, and "earlier CI" the CI run of that day on
-commit 5a80bf4. Rows in bold miss or are not measured.
+``signoff sim`` of the named bench on the same day. Rows in bold miss or are not measured.
 
 .. list-table::
    :header-rows: 1
@@ -180,14 +178,13 @@ commit 5a80bf4. Rows in bold miss or are not measured.
      - model, CI
    * - **tone_typical**
      - ≥ 70 dB
-     - not yet measured: the 2,089-clock tone had not finished at its 15-minute limit; it
-       needs about 100 minutes
+     - not measured in CI: the 2,089-clock tone had not finished at its 15-minute limit; it
+       needs about 100 minutes. A plain ngspice run of the deck that signoff writes gave 81.3 dB (no device noise)
      - tt
      - schematic, CI
-   * - **ones_density**
+   * - ones_density
      - ≤ 1.5 %
-     - 0.00 % at seven points; the ss_cold runs at vin = -0.25 V and 0 V stopped at 316.4 us
-       and 50.78 us
+     - 0.00 % at all nine points
      - tt, ss_cold, ff_hot at vin = -0.25, 0, 0.25 V
      - schematic, CI
    * - ones_density_mismatch
@@ -195,21 +192,20 @@ commit 5a80bf4. Rows in bold miss or are not measured.
      - at most 0.39 % (one count) in all 16 runs
      - tt, vin = ±0.25 V, 8 samples
      - schematic, CI
-   * - **model_agreement**
+   * - model_agreement
      - ≤ 1.5 %
-     - 0.00 % at seven points; the ss_cold runs at vin = -0.25 V and 0 V stopped, as the dc
-       bench's
+     - 0.00 % at all nine points
      - tt, ss_cold, ff_hot at vin = -0.25, 0, 0.25 V
      - model and schematic, CI
-   * - **decision_errors**
+   * - decision_errors
      - 0
-     - 0 in each of the 23 dc runs that finished (265 decisions a run)
+     - 0 in each of the 25 dc runs (265 decisions a run)
      - as ones_density and its samples
      - schematic, CI
-   * - **well_junction**
+   * - well_junction
      - ≤ 0.3 V
-     - 0.129 V in the runs that finished
-     - ss_cold (tt 0.059, ff_hot 0.042)
+     - 0.129 V
+     - ss_cold (tt 0.072, ff_hot 0.042)
      - schematic, CI
    * - input_switch
      - ≤ 50 uV
@@ -246,32 +242,31 @@ commit 5a80bf4. Rows in bold miss or are not measured.
      - 0.00003 %
      - ss_cold (tt and ff_hot 0 %)
      - schematic, CI
-   * - **wake_bias**
+   * - wake_bias
      - ≤ 2 %
-     - 0.25 % at ss_cold, 0.013 % at ff_hot; the tt run stopped at 70.31 us
-     - ss_cold, ff_hot
+     - 0.25 %
+     - ss_cold (tt 0.016, ff_hot 0.013)
      - schematic, CI
-   * - **wake_common_mode**
+   * - wake_common_mode
      - ≤ 10 mV
-     - 0.11 mV at ss_cold, 0.0023 mV at ff_hot; the tt run stopped
-     - ss_cold, ff_hot
+     - 0.11 mV
+     - ss_cold (tt 0.0013, ff_hot 0.0023)
      - schematic, CI
-   * - **wake_well_junction**
+   * - wake_well_junction
      - ≤ 0.3 V
-     - 0.124 V at ss_cold, 0.025 V at ff_hot; the tt run stopped
-     - ss_cold, ff_hot
+     - 0.124 V
+     - ss_cold (tt 0.047, ff_hot 0.025)
      - schematic, CI
    * - **powerdown_current**
      - ≤ 300 nA
-     - the CI run stopped at 125 us; 362 nA, missed (logic 279 nA, analog 84 nA), read 43 us
-       after enable fell, on the previous circuit
+     - 367.7 nA, missed (logic 281.8 nA, analog 85.9 nA), read 43 us after enable fell
      - ff_hot
-     - schematic, sim of ``powerdown``
-   * - **active_power**
+     - schematic, CI
+   * - active_power
      - ≤ 80 uW
-     - the CI run stopped at 39.06 us; 49.2 uW (logic 0.07 uW) on the previous circuit
+     - 49.2 uW (logic 0.07 uW)
      - tt
-     - schematic, earlier CI
+     - schematic, CI
    * - **sfdr_stretch** (stretch)
      - ≥ 85 dBc
      - 82.0 dBc, missed
@@ -378,8 +373,13 @@ the circuit of the CI run in the results table.
    the branch currents are read at 25 us: 0.016 % from their final values, with the outputs'
    common mode 0.0013 mV from its final value. ready rises 32 clocks after enable.
 
-A transistor-level tone spectrum is not available, because the whole-circuit tone run does
-not finish within its limit (tone_typical).
+.. figure:: tone_spectrum_tt.png
+
+   The transistors' bitstream spectrum at tt: a -6 dBFS tone at 375 Hz over 2,048 clocks with
+   a Hann window, from a plain ngspice run, without CI's time limit, of the tone deck that
+   ``signoff sim signoff/mica_delta.toml tone --corner tt`` wrote (schematic, 5,437 CPU-s). It
+   printed SNDR 81.3 dB, SFDR 81.3 dBc and 0 decision errors in 2,054. Devices are silent in
+   transient, so the figure holds quantisation and distortion and no circuit noise.
 
 .. figure:: ota_layout.png
 
@@ -388,10 +388,7 @@ not finish within its limit (tone_typical).
 What is not met
 ---------------
 
-Every open row stands in ``signoff/pending``, and no release is cut while one does. Most of
-them come from ngspice stopping with 'timestep too small' within a few nanoseconds of a clock
-edge. The stops move with every change of circuit or settings, and no setting tried has
-removed them (doc/failures.rst).
+Every open row stands in ``signoff/pending``, and no release is cut while one does.
 
 .. list-table::
    :header-rows: 1
@@ -401,25 +398,13 @@ removed them (doc/failures.rst).
      - best figure
      - reason
    * - tone_typical, decision_errors_tone
-     - not yet measured
-     - the tone needs about 3 CPU-s a clock (about 100 minutes) against its limit in CI,
-       and earlier runs stopped at 4.09 ms and 3.62 ms
-   * - ones_density, well_junction, decision_errors
-     - 0.00 %, 0.129 V and 0 at seven points
-     - the ss_cold runs at vin = -0.25 V and 0 V stop at 316.4 us and 50.78 us
-   * - wake_bias, wake_common_mode, wake_well_junction
-     - 0.25 %, 0.11 mV and 0.124 V at ss_cold and ff_hot
-     - the tt run stops at 70.31 us, before its final reading
-   * - active_power
-     - 49.2 uW on the previous circuit
-     - the tt run stops at 39.06 us
+     - 81.3 dB and 0 decision errors at tt, from a plain ngspice run of the tone deck outside CI (no device noise)
+     - the tone needs about 2.9 CPU-s a clock (about 100 minutes) against its limit in CI
    * - powerdown_current
-     - 362.4 nA at ff_hot (logic 278.6 nA, analog 83.8 nA) on the previous circuit
-     - the CI run stops at 125 us; most of the current is the kit-cell sequencer; a counter on a switched rail cut the sequencer
-       to 90.9 nA but stopped every whole-circuit run (attempt 3)
-   * - model_agreement
-     - 0.00 % at seven points, the model's density equal to the transistors'
-     - the transistors' runs at ss_cold and vin = -0.25 V and 0 V stop, as the dc bench's
+     - 367.7 nA at ff_hot (logic 281.8 nA, analog 85.9 nA)
+     - most of the current is the kit-cell sequencer's leakage; a counter on a switched rail
+       cut the sequencer to 90.9 nA but stopped every whole-circuit run before the clock's
+       breakpoints were fixed (attempt 3)
    * - sfdr_stretch, sndr_stretch
      - 82.0 dBc and 73.8 dB at ff_hot
      - stretch rows, which gate nothing; the first OTA's flicker noise holds SNDR near 74 dB
@@ -428,5 +413,5 @@ removed them (doc/failures.rst).
 The whole-circuit benches simulate the ota's schematic, not the drawn ota, because the
 extracted ota (165 transistors against 29) made a dc run about three times slower. The drawn
 ota's amplifier rows are judged extracted on their own. The whole-circuit runs take about
-3 CPU-s a clock at tt with eight runs on eight cores, against 0.6 allowed, and the CI run
-took 114 minutes on 8 cores.
+2.9 CPU-s a clock at tt with ten runs on eight cores, against 0.6 allowed, and the CI run
+took 88 minutes on 8 cores against 30 (cpu_per_clock, ci_time).

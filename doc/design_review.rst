@@ -33,14 +33,14 @@ table.
      - breaks a row
      - Rest bias 0 to 0.1 V reverse from a replica referred to vcm; large pair and wells.
      - ``dc.well_forward_v`` at every corner (row well_junction); ota1 prints
-       ``rest_reverse_v``. dc (CI runs of 25 December, commits 845a188 and 4ff7c6c): 0.023 to 0.129 V (ss_cold) at the seven points that finished, and at most 0.083 V in the mismatch samples, against 0.3 V; rest reverse bias 0.031 V (ss_cold) to 0.053 V (ff_hot). The ss_cold figure rose from 0.056 V with the output-stage gate resistor of V4.
+       ``rest_reverse_v``. dc (CI run of 25 December on e5027b1): 0.023 to 0.129 V (ss_cold) at the nine points, and at most 0.092 V in the mismatch samples, against 0.3 V; rest reverse bias 0.031 V (ss_cold) to 0.053 V (ff_hot). The ss_cold figure rose from 0.056 V with the output-stage gate resistor of V4.
    * - R3
      - Bulk drive divides gm by about eight, so the pair's flicker noise referred to the
        wells is about 64 times its gate-referred value.
      - breaks two rows
      - Pair of at least 500 um2 a device (750 um2 built); noise budget 1.2e-9 V2.
      - ota1 runs ``.noise`` and prints ``noise_inband_v2`` (an estimate). CI run: 7.2e-10 to 7.5e-10 V2 over the three corners (estimate), against 1.2e-9 V2.
-       The model bench fits its flicker noise from the same circuit's ``.noise`` (rows sndr and dynamic_range). ``signoff sim`` of the model at each corner: in-band estimate 0.84e-9 to 1.34e-9 V2, SNDR 73.7 to 75.6 dB, DR 81.9 to 83.6 dB (model); the planted narrow pair (``tests/faults/narrow_pair.patch``) gives 4.8e-9 V2 and 68.3 to 68.6 dB at every corner, and the CI run of 25 December (commit 4ff7c6c) caught it.
+       The model bench fits its flicker noise from the same circuit's ``.noise`` (rows sndr and dynamic_range). ``signoff sim`` of the model at each corner: in-band estimate 0.84e-9 to 1.34e-9 V2, SNDR 73.7 to 75.6 dB, DR 81.9 to 83.6 dB (model); the planted narrow pair (``tests/faults/narrow_pair.patch``) gives 4.8e-9 V2 and 68.3 to 68.6 dB at every corner, and the CI run of 25 December on e5027b1 caught it.
    * - R4
      - A CMFB acting on the second stage alone leaves the first stage's output to the
        balance of tail and load currents.
@@ -54,7 +54,7 @@ table.
      - breaks a row, or passes it falsely
      - Start-up cut by en, vgb to vdd, counter behind the kit clock gate; the bench enters
        power-down from conversion with the clock running.
-     - powerdown prints ``idd_na``, ``analog_na`` and ``logic_na`` at ff_hot (nan for a run that stopped). sim powerdown at ff_hot, reltol 1e-5: 358 nA, of which 276 nA is the kit-cell sequencer and 83 nA analog; the row misses (300 nA). The CI run of 24 December stopped with 'timestep too small' at 113 us. Both stand in signoff/pending.
+     - powerdown prints ``idd_na``, ``analog_na`` and ``logic_na`` at ff_hot (nan for a run that stopped). CI run of 25 December on e5027b1: 367.7 nA, of which 281.8 nA is the kit-cell sequencer and 85.9 nA analog; the row misses (300 nA) and stands in signoff/pending.
    * - R6
      - A short enable drop could be missed, and enable high through power-up left the
        counter uncleared.
@@ -78,10 +78,10 @@ table.
      - CI CPU: 34 or more 288-clock transistor runs at about 1.2 CPU-s a clock.
      - breaks the CI limit
      - Runs counted; whole-circuit transient held at 0.3 CPU-s a clock.
-     - Measured from the run folders of the CI run of 25 December (commit 4ff7c6c). Not met:
-       a 300-clock dc run takes 677 to 849 CPU-s with eight runs sharing eight cores (about
-       2.4 s a clock at tt); the 2,089-clock tone would need about 100 minutes and is limited
-       to 15; the whole of CI took 72 minutes. Listed
+     - Measured from the run folders of the CI run of 25 December on e5027b1. Not met:
+       a 300-clock dc run takes 801 to 887 CPU-s with ten runs sharing eight cores (about
+       2.9 s a clock at tt); the 2,089-clock tone would need about 100 minutes and is limited
+       to 15; the whole of CI took 88 minutes. Listed
        in signoff/pending (cpu_per_clock, ci_time), with the CI run's time in the README.
    * - W1
      - After a long sleep the outputs drift to vdd while the wells stay near vcm; on
@@ -112,8 +112,8 @@ table.
        rise, and latches not split 20 ns after it); project rows decision_errors,
        decision_errors_mismatch and decision_errors_tone hold it at 0. 133-clock dc runs at
        tt, vin = +0.25 V (drawn ota): 0 of 99 at reltol 3e-5, 5e-4 and 1e-3 (trtol 1 and 7),
-       6 of 99 at 3e-3 (doc/failures.rst). CI runs of 25 December (commits 845a188 and 4ff7c6c, reltol 3e-5): 0 in each of the 23 dc runs that
-       finished, 265 decisions a run.
+       6 of 99 at 3e-3 (doc/failures.rst). CI run of 25 December on e5027b1 (reltol 3e-5): 0 in
+       each of the 25 dc runs, 265 decisions a run.
    * - V2
      - Most steps fall in the 50 ns after each clock edge, where the clock generator's gates
        and MIM-loaded delay nodes switch one after another.
@@ -128,19 +128,21 @@ table.
      - Mismatch samples 4 and 5, the tone and powerdown stop with 'timestep too small' at
        clock edges.
      - leaves rows unmeasured
-     - Found in part. The wells' junction diodes counted their charging current in the
-       convergence test, which cannot pass once a clock edge has cut the step below about
-       a picosecond, so a run could not recover; their capacitance is now a linear
-       capacitor. The remaining stops fall while the comparator regenerates or p1 starts
-       to rise and follow the tolerance on small charges (reltol times chgtol): tighter
-       settings stop less but cost as many steps or more, and none found is both safe and
-       faster (doc/failures.rst). Mismatch sample 5's operating point solves with a
-       1e11 Ohm shunt on every node, set in the harness.
-     - CI runs of 25 December (commits 845a188 and 4ff7c6c): every mismatch sample ran through (at most
-       0.39 %, 0 decision errors), and so did the ss_cold wake run. The ss_cold dc runs at
-       vin = -0.25 V and 0 V stopped at 316.4 us and 50.78 us, the tt wake run at 70.31 us,
-       the tt power run at 39.06 us and the ff_hot powerdown run at 125 us, so their rows
-       stand in signoff/pending with tone_typical.
+     - Found. A trap on the first invalid floating-point operation showed each stop to be a
+       Newton solve that diverged to kilovolts inside the compiled PSP model, after which
+       ngspice retried every shorter step from the diverged iterate. The diverging steps
+       crossed a clock edge whose end ngspice's pulse source had not made a breakpoint, or
+       a latch (the comparator, the SR latch, a kit flip-flop) as it regenerated. The
+       harness clock is a piecewise-linear source written by ``benches/clock_pwl.py``, with
+       eight pieces along its falling edge and a breakpoint every nanosecond to 30 ns after
+       it, for 12 % more Newton iterations. Earlier fixes stay: the wells' junction
+       capacitance is a linear capacitor, and a 1e11 Ohm shunt on every node lets mismatch
+       sample 5's operating point solve.
+     - CI run of 25 December on e5027b1: every whole-circuit run reached its end, all 25 dc
+       runs with 0 decision errors, the nine agreement runs, the three wake runs, power and
+       powerdown; the tone alone ended at its time limit (tone_typical in signoff/pending).
+       Before the fix, the same runs stopped at 316.4 us and 50.78 us (dc at ss_cold), 70.31 us
+       (wake at tt), 39.06 us (power at tt) and 125 us (powerdown at ff_hot).
    * - V4
      - wake_bias read only the bias cell's mirrors, which settle fast, while the OTAs'
        second-stage gates sat behind 1 MOhm and 1 pF.
@@ -150,8 +152,8 @@ table.
        gate filter is now 200 kOhm with no capacitor.
      - wake (schematic, ss_cold): 14.1 % with the old filter, 0.25 % with the new one;
        ota1 common-mode phase margin 64.3 deg at ff_hot (schematic), 59.5 deg on the drawn ota.
-       The CI runs of 25 December (commits 845a188 and 4ff7c6c) gave 0.25 % (ss_cold) and 0.013 % (ff_hot);
-       the tt run stopped with 'timestep too small' at 70.31 us (V3, signoff/pending).
+       The CI run of 25 December on e5027b1 gave 0.25 % (ss_cold), 0.016 % (tt) and
+       0.013 % (ff_hot).
    * - V5
      - The integrating capacitors had their bottom plates on the summing nodes.
      - risks the drawn ota
@@ -163,6 +165,6 @@ table.
      - may pass or fail falsely
      - powerdown reads the first ten-clock window whose mean is within 2 % of the ten clocks
        before, and prints analog and logic currents apart.
-     - powerdown at ff_hot (signoff sim, 25 December): 362 nA, read 43 us after enable fell,
-       0.85 % from the ten clocks before (logic 279 nA, analog 84 nA); the row misses and
-       stands in signoff/pending.
+     - powerdown at ff_hot, CI run of 25 December on e5027b1: 367.7 nA, read 43 us after
+       enable fell, 0.82 % from the ten clocks before (logic 281.8 nA, analog 85.9 nA); the
+       row misses and stands in signoff/pending.

@@ -30,20 +30,18 @@ The datasheet for designers using the macro is `doc/datasheet.rst`; `make plots`
 The whole-circuit figures come from the schematic: transistors with junction areas, the
 ota's schematic and estimated wire loads elsewhere. The drawn ota's amplifier rows come from
 its extracted layout (capacitance only), judged by `signoff/ota.toml`. Figures are from
-the CI run of 25 December 2026 (`../shared/tools/clean-ci` on commit 4ff7c6c: a fresh clone,
-an empty HOME, 8 cores; "the CI run" below), except where a `signoff sim` or an earlier CI
-run of that day (commit 5a80bf4) is named, and are the worst over the points listed. CI runs
-repeat their figures, stops included: every transistor figure of the CI run is the same as in
-the run before it on commit 845a188, whose circuit it shares. A change of circuit moves the
-stops.
+the CI run of 25 December 2026 (`../shared/tools/clean-ci` on commit e5027b1: a fresh clone,
+an empty HOME, 8 cores; "the CI run" below), except where a `signoff sim` is named, and are
+the worst over the points listed. Every whole-circuit run of the CI run reached its end
+except the tone, which CI stops at its time limit.
 
 | row | limit | figure | where |
 |---|---|---|---|
-| tone_typical | ≥ 70 dB | **not measured**: the 2,089-clock tone had not finished at its 15-minute limit (nor at 45 minutes in the run on 845a188); it needs about 100 minutes | tt |
-| ones_density | ≤ 1.5 % | 0.00 % at seven points; **the ss_cold runs at vin = -0.25 V and 0 V stopped** with 'timestep too small' at 316.4 us and 50.78 us | tt, ss_cold, ff_hot; vin -0.25, 0, 0.25 V |
+| tone_typical | ≥ 70 dB | **not measured in CI**: the 2,089-clock tone had not finished at its 15-minute limit; it needs about 100 minutes. A plain ngspice run of the deck that signoff writes gave SNDR 81.3 dB and SFDR 81.3 dBc (-6.0 dBFS at 375 Hz over 2,048 clocks, 0 decision errors in 2,054, no device noise since devices are silent in transient) in 5,437 CPU-s | tt |
+| ones_density | ≤ 1.5 % | 0.00 % at all nine points | tt, ss_cold, ff_hot; vin -0.25, 0, 0.25 V |
 | ones_density_mismatch | ≤ 1.5 % | at most 0.39 % (one count) in all 16 runs | tt, vin ±0.25 V, 8 samples |
-| decision_errors (own row) | 0 | 0 in each of the 23 dc runs that finished (265 decisions a run) | as ones_density and its samples |
-| well_junction | ≤ 0.3 V | 0.129 V in the runs that finished | ss_cold (tt 0.059 V, ff_hot 0.042 V; samples 0.083 V) |
+| decision_errors (own row) | 0 | 0 in each of the 25 dc runs (265 decisions a run) | as ones_density and its samples |
+| well_junction | ≤ 0.3 V | 0.129 V | ss_cold, vin = -0.25 V (tt 0.072 V, ff_hot 0.042 V; samples 0.092 V) |
 | input_switch | ≤ 50 uV | 7.8 uV | ss_cold (tt 4.5, ff_hot 6.4) |
 | ota1_gain | ≥ 50 dB | 58.9 dB extracted, 58.7 dB schematic | ff_hot (extracted: tt 61.9, ss_cold 63.4) |
 | ota1_phase_margin | ≥ 55 deg | 66.2 deg extracted, 68.6 deg schematic | ff_hot (extracted: tt 70.0, ss_cold 72.9) |
@@ -51,15 +49,15 @@ stops.
 | ota2_phase_margin | ≥ 55 deg | 89.2 deg extracted, 90.0 deg schematic | ff_hot |
 | ota2_cm_phase_margin | ≥ 55 deg | 76.2 deg extracted, 80.9 deg schematic | ff_hot |
 | bias_startup | ≤ 2 % | 0.00003 % | ss_cold (tt and ff_hot 0 %) |
-| wake_bias | ≤ 2 % | 0.25 % (ss_cold), 0.013 % (ff_hot); **the tt run stopped** with 'timestep too small' at 70.31 us | tt, ss_cold, ff_hot |
-| wake_common_mode | ≤ 10 mV | 0.11 mV (ss_cold), 0.0023 mV (ff_hot); the tt run stopped | tt, ss_cold, ff_hot |
-| wake_well_junction (own row) | ≤ 0.3 V | 0.124 V (ss_cold), 0.025 V (ff_hot); the tt run stopped (0.047 V up to the stop) | tt, ss_cold, ff_hot |
-| powerdown_current | ≤ 300 nA | **the ff_hot run stopped** at 125 us; 362 nA, missed (logic 279 nA, analog 84 nA), in a `signoff sim` of the previous circuit | ff_hot |
-| active_power | ≤ 80 uW | **the tt run stopped** at 39.06 us; 49.2 uW (logic 0.07 uW) in the earlier CI run | tt |
+| wake_bias | ≤ 2 % | 0.25 % | ss_cold (tt 0.016 %, ff_hot 0.013 %) |
+| wake_common_mode | ≤ 10 mV | 0.11 mV | ss_cold (tt 0.0013 mV, ff_hot 0.0023 mV) |
+| wake_well_junction (own row) | ≤ 0.3 V | 0.124 V | ss_cold (tt 0.047 V, ff_hot 0.025 V) |
+| powerdown_current | ≤ 300 nA | **367.7 nA, missed** (logic 281.8 nA, analog 85.9 nA), read 43 us after enable fell | ff_hot |
+| active_power | ≤ 80 uW | 49.2 uW (logic 0.07 uW) | tt |
 | sndr | ≥ 70 dB | 73.8 dB (model, CI run) | ff_hot (tt 74.6, ss_cold 75.6) |
 | dynamic_range | ≥ 76 dB | 81.8 dB (model, CI run) | ff_hot (tt 82.8, ss_cold 83.6) |
 | sfdr_stretch, sndr_stretch (stretch) | ≥ 85 dBc, ≥ 76 dB | 82.0 dBc and 73.8 dB, missed (model, CI run) | ff_hot |
-| model_agreement | ≤ 1.5 % | 0.00 % at seven points, model and transistors both at 0.75, 0.5 and 0.25; **the ss_cold runs at vin = -0.25 V and 0 V stopped**, as the dc bench's (model against schematic) | tt, ss_cold, ff_hot; vin -0.25, 0, 0.25 V |
+| model_agreement | ≤ 1.5 % | 0.00 % at all nine points, model and transistors both at 0.75, 0.5 and 0.25 (model against schematic) | tt, ss_cold, ff_hot; vin -0.25, 0, 0.25 V |
 | sequencer_bench | 0 | 0 failed of 3,997 checks (RTL in Icarus, CI run) | no corner |
 | sequencer_reset | 0 | 0 unknown of 1,600 output samples (the same run) | no corner |
 | flow_violations | 0 | 0 (stock OpenROAD flow, routed; CI run) | slow and fast Liberty |
@@ -136,11 +134,16 @@ model at that corner with the model bench's block simulations and runs it at the
 over the same 256 decisions. It prints both densities and their absolute difference
 (density_delta_pct), and exits non-zero when a simulation stops or a figure cannot be read.
 
-What is missing, and why, stands in `signoff/pending`. Most of it comes from ngspice stopping
-with 'timestep too small' within a few nanoseconds of a clock edge (design review V3): the
-stops move with every change of circuit or settings and no setting tried removes them
-(doc/failures.rst). A row met in an earlier CI run and missed now because its run stopped is
-listed there with the run that stopped.
+What is missing, and why, stands in `signoff/pending`. The 'timestep too small' stops of
+earlier runs (design review V3) were Newton solves that diverged inside the compiled PSP
+model when one step crossed a clock edge or a latch as it regenerated, after which ngspice
+retried every shorter step from the diverged iterate (doc/failures.rst). The harness clock
+is now a piecewise-linear source written by `benches/clock_pwl.py` at build time, which sets a
+breakpoint at both ends of every edge, eight along the falling edge and one every nanosecond
+to 30 ns after it, where the flip-flops, the clock generator and the comparator switch.
+What stays open is the tone within CI's time, the power-down current at ff_hot, the CPU time
+a clock and CI's time, the choice of looser integration settings, and the whole circuit on
+the extracted ota.
 
 ### The drawn ota
 
@@ -167,30 +170,33 @@ likely found another crossing; it has not been examined.
 ### Run time
 
 Whole-circuit transients stay far over the plan's budget of 0.3 CPU-s a clock (findings R8
-and V2). In the CI run a 300-clock dc run took 677 to 849 CPU-s (ngspice's rusage), about
-2.4 CPU-s and 1,630 Newton iterations a clock at tt (731 CPU-s and 489,761 iterations at
-vin = 0), with eight runs sharing the eight cores. No figure was taken on an idle core.
-Settings that stop less take as many Newton iterations or more (doc/failures.rst), so the
-runs keep reltol 3e-5.
+and V2). In the CI run a 300-clock dc run took 801 to 887 CPU-s (ngspice's rusage), about
+2.9 CPU-s and 1,823 Newton iterations a clock at tt and vin = 0 (870 CPU-s and 546,917
+iterations), with ten runs sharing the eight cores: CI's own eight, and a tone run and, at
+the start, two model runs and a dc run of the settings below, all outside CI. No figure was
+taken on an idle core. The clock's breakpoints cost 12 % more iterations than the plain
+piecewise-linear clock (doc/failures.rst). The runs keep reltol 3e-5. A dc run at tt with
+reltol 1e-4 took 409,189 iterations with 0 decision errors, and one with 1e-3 took 269,995
+with 6 (`signoff sim`, 25 December), so the settings are still to be chosen again
+(integration_settings in `signoff/pending`).
 
 | bench | runs | time a run in the CI run |
 |---|---|---|
-| dc (300 clocks) | 9 corner and input points, 16 mismatch samples | 677 to 849 CPU-s where the run finished (17,262 CPU-s in all) |
-| agreement (the dc deck, then the model) | 9 corner and input points | 6,585 CPU-s of ngspice in all |
+| dc (300 clocks) | 9 corner and input points, 16 mismatch samples | 801 to 887 CPU-s (20,966 CPU-s in all) |
+| agreement (the dc deck, then the model) | 9 corner and input points | 7,894 CPU-s of ngspice in all |
 | tone (2,089 clocks) | tt | ended at its 15-minute limit |
-| wake, power, powerdown (42 to 78 clocks, kit-cell sequencer) | one a corner | wake 13 minutes at ff_hot and 14 at ss_cold; the tt wake (5.5 minutes), tt power (3) and ff_hot powerdown (10) runs stopped |
+| wake, power, powerdown (42 to 78 clocks, kit-cell sequencer) | one a corner | wake 15 to 17 minutes, power 24, powerdown 17 |
 | model | every corner | about two minutes |
 | switch, startup, ota1, ota2, sequencer, flow | every corner or none | about a minute each |
 
-The whole of `.ci/run` took 4,348 s (72 minutes) on 8 cores and exited 0: `signoff/ota.toml`
-ended SIGNOFF PASS, and `signoff/mica_delta.toml` SIGNOFF OPEN with every failed item on its
-pending list and all three of its planted faults caught. Its spec check took 4,104 s; the last
-run to end was the wake at ss_cold, which started 54 minutes into it. The whole-circuit runs
-took about 470 CPU-minutes, 397 of them in the dc and agreement runs. The run before it, on
-845a188, took 6,817 s, when the tone's limit was 45 minutes. A second clean-clone run, on
-8e7f8ac (the GBW fit's branches reordered, the README rewrapped), exited 0 after 4,436 s with
-the same verdicts, faults and figures, stops included. CI's aims are 30 minutes and 200
-CPU-minutes (ci_time and cpu_per_clock in `signoff/pending`).
+The whole of `.ci/run` took 5,277 s (88 minutes) on 8 cores and exited 0: `signoff/ota.toml`
+ended SIGNOFF PASS, and `signoff/mica_delta.toml` SIGNOFF OPEN with 24 of its 27 spec items
+passed, every failed item on its pending list, and all three of its planted faults caught.
+Its spec check took 5,061 s; the last run to end was the power run at tt, which started about
+an hour into it. The whole-circuit runs took about 590 CPU-minutes, 481 of them in the dc and
+agreement runs. The runs before the clock was fixed took 72 to 74 minutes, because several
+runs stopped early. CI's aims are 30 minutes and 200 CPU-minutes (ci_time and cpu_per_clock
+in `signoff/pending`).
 
 ## Blocks
 
@@ -226,8 +232,13 @@ make test       # builds the sequencer and the drawn ota, runs the Icarus testbe
 make flow       # the sequencer through the stock OpenROAD flow, routed, timed slow and fast with a 5 % derate (about a minute)
 ```
 
-The tone does not finish within its 15-minute limit in CI (tone_typical in `signoff/pending`), so no
-spectrum plot is committed and `make typical` ends with an error.
+The tone does not finish within its 15-minute limit in CI (tone_typical in `signoff/pending`), and
+`make typical` ends with an error at that limit. The committed `doc/tone_spectrum_tt.png` comes
+from a plain ngspice run, without a limit, of the tone deck that `signoff sim` wrote (25
+December, circuit of e5027b1, schematic, 90 CPU-minutes), read by `benches/bitstream_post.py`
+and drawn by `model/plot_spectrum.py`: SNDR 81.3 dB with no device noise.
+
+![tone spectrum at tt](doc/tone_spectrum_tt.png)
 
 The sequencer bench is `tests/rtl/sequencer_bench.sh`, which `make test-rtl` runs as well.
 
@@ -239,7 +250,7 @@ regenerates the gm/ID and delay tables in `sizing/tables/`.
 
 Each fault is a patch applied to a copy by `signoff run`, and its first lines say that it is a
 deliberate test bug. In the CI run every fault was caught: three of three in
-`signoff/mica_delta.toml` (198 s) and one of one in `signoff/ota.toml`.
+`signoff/mica_delta.toml` (168 s) and one of one in `signoff/ota.toml`.
 
 | fault | configuration | must fail |
 |---|---|---|
@@ -255,7 +266,7 @@ The narrow pair raises the flicker noise at the wells about sevenfold (in-band e
 fails at every corner; its dynamic range of 76.4 to 76.9 dB still passes. In the CI run of
 25 December on 845a188 the fault's ota deck failed to solve at ss_cold, which the fault check
 counts as a crash; its DC sweeps now run at reltol 1e-3 and the GBW fit reads a low-gain
-amplifier at its -3 dB frequency (doc/failures.rst), and the CI run on 4ff7c6c caught it.
+amplifier at its -3 dB frequency (doc/failures.rst), and the CI runs since 4ff7c6c caught it.
 
 The counter fault, applied to a copy by hand, made the sequencer bench report 2,281 failed
 checks and 0 unknown outputs (`signoff sim` in the copy).
