@@ -240,6 +240,10 @@ and drawn by `model/plot_spectrum.py`: SNDR 81.3 dB with no device noise.
 
 ![tone spectrum at tt](doc/tone_spectrum_tt.png)
 
+`make all` builds what the benches include, among them the sequencer's netlists and the
+whole-circuit clock (`build/clock_pwl.spice`), so run it once before a `signoff sim` of a
+whole-circuit bench.
+
 The sequencer bench is `tests/rtl/sequencer_bench.sh`, which `make test-rtl` runs as well.
 
 `make signoff` runs `signoff run signoff/mica_delta.toml`; CI runs it, `signoff/ota.toml` and
