@@ -175,10 +175,11 @@ and V2). In the CI run a 300-clock dc run took 801 to 887 CPU-s (ngspice's rusag
 iterations), with ten runs sharing the eight cores: CI's own eight, and a tone run and, at
 the start, two model runs and a dc run of the settings below, all outside CI. No figure was
 taken on an idle core. The clock's breakpoints cost 12 % more iterations than the plain
-piecewise-linear clock (doc/failures.rst). The runs keep reltol 3e-5. A dc run at tt with
-reltol 1e-4 took 409,189 iterations with 0 decision errors, and one with 1e-3 took 269,995
-with 6 (`signoff sim`, 25 December), so the settings are still to be chosen again
-(integration_settings in `signoff/pending`).
+piecewise-linear clock (doc/failures.rst). The runs keep reltol 3e-5. At reltol 1e-4, dc runs
+at tt, ss_cold and ff_hot took 23 to 27 % fewer iterations with 0 decision errors, and the
+wake run at tt and the powerdown run at ff_hot gave the same figures; at 1e-3 the dc run at
+tt took 269,995 iterations and made 6 decision errors (`signoff sim`, 25 December). The
+settings are still to be chosen again (integration_settings in `signoff/pending`).
 
 | bench | runs | time a run in the CI run |
 |---|---|---|
