@@ -179,7 +179,7 @@ Runs: "CI" is the CI run of 25 December 2026 on commit e5027b1 (a fresh clone, 8
    * - **tone_typical**
      - ≥ 70 dB
      - not measured in CI: the 2,089-clock tone had not finished at its 15-minute limit; it
-       needs about 100 minutes. A plain ngspice run of the deck that signoff writes gave 81.3 dB (no device noise)
+       needs about 100 minutes. A plain ngspice run of 25 December, without the limit, of the deck that signoff wrote for the circuit of e5027b1 gave 81.3 dB (no device noise)
      - tt
      - schematic, CI
    * - ones_density

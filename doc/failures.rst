@@ -104,7 +104,8 @@ Loop and whole circuit
   ``rshunt=1e12`` and at 58.59 us with ``gmin=1e-10``. A bench clock with smooth tanh edges and
   no source breakpoints moved the stops to 58.60 us (powerdown) and 39.05 us (dc) and did
   not remove them. Every stop lies within a few tens of nanoseconds of a clock edge, with the
-  step cut to 1.25e-19 s. The cause is not found (design review V3).
+  step cut to 1.25e-19 s. The cause was found later (the notes on diverged Newton solves
+  below).
 - **A well diode could never converge at a short step.** ngspice's diode adds its charging
   current and conductance to the current it tests for convergence, against an absolute
   tolerance of 1 pA. At a step of 1 ps the 169 fF of an input's wells give 0.17 S, so the
@@ -125,8 +126,8 @@ Loop and whole circuit
   models have no limiting. One explanation that fits is that ngspice restarts a failed
   Newton solve from its last iterate and not from the last accepted point, and the
   compiled (OSDI) models, unlike the built-in ones, do not predict their terminal voltages,
-  so one bad iterate at a clock edge is kept through every shorter step. It is not
-  confirmed (design review V3).
+  so one bad iterate at a clock edge is kept through every shorter step. A later trap
+  confirmed it (the notes on diverged Newton solves below).
 - **The stops follow the tolerance on small charges.** Where they happen the comparator's
   latch is regenerating, with its outputs still millivolts apart, or p1 has just started to
   rise. A charge of 100 fF at 1 mV is far below ``chgtol``, so ngspice's truncation check
@@ -163,8 +164,8 @@ Loop and whole circuit
   Newton solve the transient loop cuts the step without restoring the node voltages of the
   last accepted point, and the OSDI load evaluates the compiled models at the node voltages
   of the last iterate, while the built-in devices predict theirs from the accepted states.
-  A failed solve at a clock edge would then poison every shorter retry. No run has
-  confirmed it, and no setting of ngspice 45 was found that restores the accepted voltages.
+  A failed solve at a clock edge would then poison every shorter retry. The trap in the next
+  note confirmed it, and no setting of ngspice 45 was found that restores the accepted voltages.
 - **'Timestep too small' is a Newton solve that diverged, and retries that start from it.**
   A trap on the first invalid floating-point operation (a library preloaded into ngspice for
   the diagnosis, not part of the project) stopped each replayed run inside the compiled PSP

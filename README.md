@@ -37,7 +37,7 @@ except the tone, which CI stops at its time limit.
 
 | row | limit | figure | where |
 |---|---|---|---|
-| tone_typical | ≥ 70 dB | **not measured in CI**: the 2,089-clock tone had not finished at its 15-minute limit; it needs about 100 minutes. A plain ngspice run of the deck that signoff writes gave SNDR 81.3 dB and SFDR 81.3 dBc (-6.0 dBFS at 375 Hz over 2,048 clocks, 0 decision errors in 2,054, no device noise since devices are silent in transient) in 5,437 CPU-s | tt |
+| tone_typical | ≥ 70 dB | **not measured in CI**: the 2,089-clock tone had not finished at its 15-minute limit; it needs about 100 minutes. A plain ngspice run of 25 December, without the limit, of the deck that signoff wrote for the circuit of e5027b1 gave SNDR 81.3 dB and SFDR 81.3 dBc (-6.0 dBFS at 375 Hz over 2,048 clocks, 0 decision errors in 2,054, no device noise since devices are silent in transient) in 5,437 CPU-s | tt |
 | ones_density | ≤ 1.5 % | 0.00 % at all nine points | tt, ss_cold, ff_hot; vin -0.25, 0, 0.25 V |
 | ones_density_mismatch | ≤ 1.5 % | at most 0.39 % (one count) in all 16 runs | tt, vin ±0.25 V, 8 samples |
 | decision_errors (own row) | 0 | 0 in each of the 25 dc runs (265 decisions a run) | as ones_density and its samples |
