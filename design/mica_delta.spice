@@ -4,17 +4,16 @@
 
 .subckt mica_delta vdd vss inp inn vcm refp refn clk enable rst_n bit ready
 
-* SEQUENCER AND ITS BUFFERS
+* SEQUENCER AND ITS DRIVERS
 * The sequencer subcircuit comes from the bench: d_cosim in long runs, kit cells in wake and power-down.
-xseq clk enable rst_n seq_bias_en seq_rst_int seq_clk_en seq_ready vdd vss sequencer
-xbuf_bias bias_en seq_bias_en vdd vss sg13g2_buf_1
-xbuf_rst rst seq_rst_int vdd vss sg13g2_buf_1
-xinv_rst rstb seq_rst_int vdd vss sg13g2_inv_1
-xbuf_clk clk_en seq_clk_en vdd vss sg13g2_buf_1
+* Its outputs drive the bias and the clock generator's gate directly. The reset and tie lines
+* each fan out to eight switch gates of both polarities, so each gets an inverter pair.
+xseq clk enable rst_n bias_en seq_rst_int clk_en seq_ready vdd vss sequencer
+xinv_rstb rstb seq_rst_int vdd vss sg13g2_inv_1
+xinv_rst rst rstb vdd vss sg13g2_inv_1
+xnand_tie tieb bias_en seq_rst_int vdd vss sg13g2_nand2_1
+xinv_tie tie tieb vdd vss sg13g2_inv_1
 xbuf_ready ready seq_ready vdd vss sg13g2_buf_1
-xand_tie tie_raw bias_en seq_rst_int vdd vss sg13g2_and2_1
-xbuf_tie tie tie_raw vdd vss sg13g2_buf_1
-xinv_tie tieb tie_raw vdd vss sg13g2_inv_1
 
 * BIAS, CLOCK AND COMPARATOR
 xbias vdd vss bias_en vcm iota1 iota2 icm1 icm2 vgb bias

@@ -60,15 +60,19 @@ def test_each_period_is_a_pulse_with_two_nanosecond_edges():
     for time, text in points:
         phase = time % clock_pwl.PERIOD
         if phase < 2e-9:
-            expected = 1 - phase / 2e-9
+            expected = phase / 2e-9
         elif phase < clock_pwl.PERIOD / 2:
-            expected = 0.0
+            expected = 1.0
         else:
-            expected = min(1.0, (phase - clock_pwl.PERIOD / 2) / 2e-9)
+            expected = max(0.0, 1 - (phase - clock_pwl.PERIOD / 2) / 2e-9)
         assert level(text) == pytest.approx(expected, abs=1e-9), time
 
 
-def test_breakpoints_every_nanosecond_after_the_falling_edge():
+def test_clock_drives_the_macro_pin():
+    assert re.search(r"^vclk clk 0 pwl\($", clock_pwl.deck(periods=2), re.MULTILINE)
+
+
+def test_breakpoints_every_nanosecond_after_the_rising_edge():
     times = [time for time, _ in clock_pwl.corners(periods=2)]
     after = [time - clock_pwl.PERIOD for time in times if clock_pwl.PERIOD <= time < clock_pwl.PERIOD + 31e-9]
     gaps = [later - earlier for earlier, later in zip(after, after[1:])]
