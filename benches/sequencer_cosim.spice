@@ -10,11 +10,9 @@ aout [dbias_en drst_int dclk_en dready] [bias_en rst_int clk_en ready] seq_out
 .ends sequencer
 
 * STEP CONTROL OF THE LONG RUNS
-* The step is set by trtol and chgtol at the configuration's reltol: looser values stopped runs
-* with 'timestep too small' or let the integrators leak (doc/failures.rst). The kit-cell
-* flip-flops of the other benches need trtol=1. ngspice lowers trtol to 1 in a circuit with
-* XSPICE devices unless xtrtol is set.
-.option trtol=7 chgtol=1e-13
+* ngspice lowers trtol to 1 in a circuit with XSPICE devices unless xtrtol is set. chgtol
+* 1e-12 let the integrators leak (doc/failures.rst).
+.option chgtol=1e-13
 .control
 set xtrtol=7
 .endc

@@ -60,8 +60,8 @@ Pins
 
 The clock, vcm and the references come from outside the macro. The whole-circuit figures
 below were taken with the input driven through 1 kOhm per side, each reference through
-100 Ohm, the clock with 2 ns edges through a kit inverter, and the bit loaded by a kit buffer
-and 20 fF.
+100 Ohm, the clock driven with 2 ns edges, enable and rst_n through 1 kOhm, and the bit loaded
+by 25 fF.
 
 Operating conditions
 --------------------
