@@ -118,12 +118,20 @@ table.
      - Most steps fall in the 50 ns after each clock edge, where the clock generator's gates
        and MIM-loaded delay nodes switch one after another.
      - breaks the CI time
-     - Each phase starts from one NAND and ends through one delay node; the complements hang
-       on the phase outputs.
-     - clockgen bench: 631 time points a clock against 753 at tt, non-overlap at least
-       2.73 ns and early lead 3.71 ns at ff_hot; dc at tt: 9 % fewer Newton iterations, about
-       4 % less CPU, because the extra gates cost evaluation. A clock still costs about
-       3 CPU-s at reltol 3e-5 against 0.6 (cpu_per_clock in signoff/pending).
+     - The gate that starts a phase drives p1eb or p2eb itself. Each delay node is a MIM
+       capacitor charged through one weak PMOS from an output: the lead nodes from p1eb and
+       p2eb, the release nodes from p1b and p2b, the last outputs of a phase. 52 transistors
+       against 62.
+     - clockgen bench (``signoff sim``, 26 December): the last output settles 15.2 ns after
+       the clock edge at tt against 17.2 ns, 21.1 against 27.3 ns at ss_cold and 12.3 against
+       12.5 ns at ff_hot. At ff_hot the non-overlap is at least 2.85 ns and the early lead at
+       least 3.75 ns (before 2.73 and 3.71 ns), and the power-down leakage is 10.4 nA against
+       11.0 nA. The bench alone takes 617 to 631 time points a clock against 601 to 644. The
+       dc run at tt, vin = 0.25 V (``signoff sim``, schematic) took 497,610 Newton iterations
+       against 546,831 and 662 s against 731 s of ngspice time, with 0 decision errors. At
+       ss_cold (-0.25 V) and ff_hot (0 V) it made 0 decision errors with a density error of
+       0 %. A clock still costs about 2.2 CPU-s at reltol 3e-5 against 0.6 (cpu_per_clock in
+       signoff/pending).
    * - V3
      - Mismatch samples 4 and 5, the tone and powerdown stop with 'timestep too small' at
        clock edges.

@@ -354,6 +354,30 @@ Comparator and clock generator
   1.25e-19 s, naming the bench's clock node. The cause is not known, and it looks like the
   step-control fragility of design review V3. The sizing that landed ran through with those
   settings at tt, ss_cold and ff_hot, and the bench's own settings are unchanged.
+- **RC delay nodes gave more time points, not fewer.** A first cut of the leaner clock
+  generator (48 transistors) took its four delays from rppd resistors into 100 fF MIM
+  capacitors, driven from the outputs. The RC spreads only about 1.5 times over the corners,
+  but the NAND gates that read the exponential ramps switched slowly at ss_cold (4.7 ns from
+  the ramp's midpoint to the fall of p2, against 1.1 ns at ff_hot), so the non-overlap still
+  spread about twice. The exponential tails kept the step short for tens of nanoseconds, and
+  the bench took 664 to 680 time points a clock against 631. Fix: each delay node is charged
+  at a nearly constant current through one weak PMOS with its gate at vss.
+- **Release nodes driven from p1 and p2 spread the non-overlap.** With the release nodes
+  charged by weak inverters on p1 and p2, so that they ramp while p1b and p2b switch, the
+  non-overlap was 2.29 and 2.04 ns at ff_hot and 5.66 and 5.27 ns at ss_cold, a spread of
+  2.5 times. Fix: the release nodes follow p1b and p2b, the last outputs of a phase, through
+  the weak PMOS (a spread of 1.7 times).
+- **Faster last edges cost Newton iterations.** Widening the drivers of p1e, p1, p1b and p2b
+  shortened the last output at ff_hot from 12.7 to 12.4 ns, but the dc run at tt (vin =
+  0.25 V) took 519,388 Newton iterations against 502,227 without it. Wider NMOS stacks that
+  are off in power-down took the leakage at ff_hot to 11.75 nA. Fix: only the PMOS of the two
+  gates that start a phase were widened, since their edges start the settling (12.3 ns,
+  497,610 iterations, 10.4 nA).
+- **"Timestep too small" at a clock edge in the clockgen bench, again.** Two sizings of the
+  leaner generator (lead capacitors 5.8 um square, and every inverter at 0.25/0.6 um) stopped
+  at 4.406 us, the second rising clock edge, with the step cut to 1.25e-19 s and the node clk
+  named, one at tt and one at ss_cold. The other corners ran through. The cause is not known,
+  as in the note above, and every other sizing ran through at all three corners.
 - **Comparator hysteresis of a few mV.** The NAND latch loaded the two latch outputs with a
   gate capacitance that depends on the stored state. Fix: two-inverter buffers before the
   NAND latch.
