@@ -6,13 +6,15 @@ ngspice's pulse source skipped the breakpoint at the end of some of its edges (t
 10 ns long and crossed the whole edge. A piecewise-linear source sets each breakpoint from
 its own corner times, so every edge starts and ends on a time point.
 
-The latches switch in the 30 ns after clk rises: the sequencer's flip-flops during the edge,
-then the clock generator's gates, the comparator's latch and the SR latch (29 ns at ss_cold).
-A step that grows across a latch as it regenerates can send Newton's method to kilovolts,
-from where ngspice's shorter retries never return. So the rising edge is drawn in eight
-straight pieces, and the level is repeated every nanosecond up to 30 ns: each corner is a
-breakpoint, after which ngspice restarts with a short step. The waveform is that of a pulse
-with 2 ns edges, high in the first half of each period.
+The latches switch in the 20 ns after clk rises: the sequencer's flip-flops during the edge,
+then the clock generator's gates, the comparator's latch and the SR latch (19.8 ns at
+ss_cold). A step that grows across a latch as it regenerates can send Newton's method to
+kilovolts, from where ngspice's shorter retries never return. So the rising edge is drawn in
+eight straight pieces, and the level is repeated every nanosecond up to 22 ns: each corner is
+a breakpoint, after which ngspice restarts with a short step. After clk falls nothing
+regenerates (the comparator's outputs are pulled up and the SR latch holds), so that edge
+has no corners of its own. The waveform is that of a pulse with 2 ns edges, high in the first
+half of each period.
 """
 
 import argparse
@@ -23,7 +25,7 @@ from pathlib import Path
 PERIOD = 3.90625e-6  # 256 kHz, as .param period in harness.spice
 EDGE = 2e-9
 EDGE_PIECES = 8
-HOLD_CORNERS = [index * 1e-9 for index in range(3, 31)]  # after the start of the rising edge
+HOLD_CORNERS = [index * 1e-9 for index in range(3, 23)]  # after the start of the rising edge
 PERIODS = 2100  # the tone bench stops at 8.16 ms, 2,089 periods
 OUTPUT = Path(__file__).resolve().parent.parent / "build" / "clock_pwl.spice"
 

@@ -74,9 +74,9 @@ def test_clock_drives_the_macro_pin():
 
 def test_breakpoints_every_nanosecond_after_the_rising_edge():
     times = [time for time, _ in clock_pwl.corners(periods=2)]
-    after = [time - clock_pwl.PERIOD for time in times if clock_pwl.PERIOD <= time < clock_pwl.PERIOD + 31e-9]
+    after = [time - clock_pwl.PERIOD for time in times if clock_pwl.PERIOD <= time < clock_pwl.PERIOD + 23e-9]
     gaps = [later - earlier for earlier, later in zip(after, after[1:])]
-    assert after[-1] == pytest.approx(30e-9)
+    assert after[-1] == pytest.approx(22e-9)
     assert max(gaps) <= 1e-9 + 1e-15
     assert max(gap for gap, time in zip(gaps, after) if time < 2e-9) <= 0.25e-9 + 1e-15
 
