@@ -8,7 +8,7 @@ BUILD := build/rtl
 
 .PHONY: all setup rtl flow layout layout-rules layout-plot test test-python test-rtl typical signoff crossings sizing plots clean
 
-all: setup rtl build/clock_pwl.spice design/cmim_arrays.spice layout
+all: setup rtl build/clock_pwl.spice build/clock_marks.spice design/cmim_arrays.spice layout
 
 # SET-UP
 build/setup.stamp: requirements.txt
@@ -22,13 +22,15 @@ build/setup.stamp: requirements.txt
 setup: build/setup.stamp
 
 # SEQUENCER
-# The kit's clock gate is copied out of its Verilog at build time, because Icarus
-# cannot compile the whole file (edge-sensitive ifnone paths).
-$(BUILD)/kit_cells.v: $(KIT)/verilog/sg13g2_stdcell.v
+# The kit cells that the RTL instantiates are copied out of the kit's Verilog at build
+# time, because Icarus cannot compile the whole file (edge-sensitive ifnone paths).
+KIT_CELLS := sg13g2_lgcp_1 sg13g2_nand2_1 sg13g2_and2_1
+
+$(BUILD)/kit_cells.v: $(KIT)/verilog/sg13g2_stdcell.v Makefile
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
 	mkdir -p $(BUILD)
-	{ echo '`timescale 1ns/10ps'; sed -n '/^module sg13g2_lgcp_1 /,/^endmodule/p' $<; } > $@
-	grep -q 'module sg13g2_lgcp_1' $@
+	{ echo '`timescale 1ns/10ps'; for cell in $(KIT_CELLS); do sed -n "/^module $$cell /,/^endmodule/p" $<; done; } > $@
+	for cell in $(KIT_CELLS); do grep -q "^module $$cell " $@ || { echo "no $$cell in $<" >&2; exit 1; }; done
 
 $(BUILD)/sequencer_cosim.vvp: rtl/sequencer.sv $(BUILD)/kit_cells.v
 	iverilog -g2012 -o $@ $^ $(KIT)/verilog/sg13g2_udp.v
@@ -50,6 +52,10 @@ flow:
 build/clock_pwl.spice: benches/clock_pwl.py
 	mkdir -p build
 	$(PYTHON) $< $@
+
+build/clock_marks.spice: benches/clock_pwl.py
+	mkdir -p build
+	$(PYTHON) $< --marks $@
 
 design/cmim_arrays.spice: design/cmim_arrays.py
 	$(PYTHON) $< $@

@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "model" / "model_tb.sv", ROOT / "model" / "mica_delta_model.sv",
            ROOT / "model" / "integrator.sv", ROOT / "model" / "comparator_model.sv",
            ROOT / "rtl" / "sequencer.sv"]
+KIT_CELLS = ("sg13g2_lgcp_1", "sg13g2_nand2_1", "sg13g2_and2_1")  # instantiated in rtl/sequencer.sv
 
 # name in the parameter set, macro of the testbench
 PARAMETERS = {
@@ -38,19 +39,23 @@ class ModelError(RuntimeError):
 
 
 def kit_cells(folder):
-    """The kit's clock gate, the one kit cell that the sequencer uses, copied for Icarus.
+    """The kit cells that the sequencer instantiates, copied for Icarus.
 
-    Icarus cannot compile the whole of the kit's Verilog, so the cell is cut out of it.
+    Icarus cannot compile the whole of the kit's Verilog, so the cells are cut out of it.
     """
     kit = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "verilog"
     source, primitives = kit / "sg13g2_stdcell.v", kit / "sg13g2_udp.v"
     if not source.is_file() or not primitives.is_file():
         raise ModelError(f"the kit's Verilog is not at {kit} (PDK_ROOT)")
-    match = re.search(r"^module sg13g2_lgcp_1 .*?^endmodule", source.read_text(), re.M | re.S)
-    if match is None:
-        raise ModelError(f"{source}: no module sg13g2_lgcp_1")
+    text = source.read_text()
+    modules = []
+    for name in KIT_CELLS:
+        match = re.search(rf"^module {name} .*?^endmodule", text, re.M | re.S)
+        if match is None:
+            raise ModelError(f"{source}: no module {name}")
+        modules.append(match.group(0))
     cell = Path(folder) / "kit_cells.v"
-    cell.write_text("`timescale 1ns/10ps\n" + match.group(0) + "\n")
+    cell.write_text("`timescale 1ns/10ps\n" + "\n".join(modules) + "\n")
     return [cell, primitives]
 
 

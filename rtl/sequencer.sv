@@ -11,14 +11,12 @@ module sequencer (
     output logic ready
 );
 
-    localparam int RELEASE_COUNT = 8;
-    localparam int READY_COUNT = 32;
-
-    logic       clear_n;  // enable and rst_n, cleared asynchronously
-    logic       sync_first;
-    logic       sync_enable;
-    logic       count_clk;
-    logic [5:0] count;
+    logic clear_n;  // enable and rst_n, cleared asynchronously
+    logic sync_first;
+    logic sync_enable;
+    logic count_clk;
+    logic released;  // counter domain, unpowered while bias_en is low
+    logic count_ready;  // counter domain
 
     assign clear_n = enable & rst_n;
 
@@ -41,16 +39,62 @@ module sequencer (
         .GCLK(count_clk)
     );
 
-    // CLOCK COUNTER
-    always_ff @(posedge count_clk or negedge clear_n) begin
-        if (!clear_n) count <= '0;
-        else if (count != READY_COUNT[5:0]) count <= count + 6'd1;
-    end
+    // COUNTER DOMAIN
+    // The counter sits on a rail that a header cuts while bias_en is low. It is held in
+    // reset by the synchronised enable, which rises two clocks after the rail is switched on.
+    sequencer_counter counter (
+        .clk     (count_clk),
+        .reset_n (sync_enable),
+        .released(released),
+        .ready   (count_ready)
+    );
 
-    // OUTPUTS
+    // OUTPUT ISOLATION
+    // Always-on kit gates, instantiated so that synthesis cannot restructure them. The
+    // synchronised enable takes the counter's outputs only while its rail is up, and a
+    // floating input then meets an open series NMOS. Both inputs move the same way at a
+    // clear and never together at a count, so neither output can glitch.
+    sg13g2_nand2_1 rst_int_gate (
+        .A(sync_enable),
+        .B(released),
+        .Y(rst_int)
+    );
+    sg13g2_and2_1 ready_gate (
+        .A(sync_enable),
+        .B(count_ready),
+        .X(ready)
+    );
+
     assign bias_en = clear_n;
     assign clk_en  = sync_enable;
-    assign rst_int = (count < RELEASE_COUNT[5:0]);
-    assign ready   = (count == READY_COUNT[5:0]);
+
+endmodule
+
+module sequencer_counter (
+    input  logic clk,
+    input  logic reset_n,
+    output logic released,
+    output logic ready
+);
+
+    localparam int RELEASE_COUNT = 8;
+    localparam int READY_COUNT = 32;
+
+    logic [4:0] count;
+
+    // CLOCK COUNTER
+    // The outputs are registered on the edge that takes the count to 8 and to 32, and the
+    // count stops once ready is set.
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            count    <= '0;
+            released <= 1'b0;
+            ready    <= 1'b0;
+        end else begin
+            if (!ready) count <= count + 5'd1;
+            if (count == 5'(RELEASE_COUNT - 1)) released <= 1'b1;
+            if (count == 5'(READY_COUNT - 1)) ready <= 1'b1;
+        end
+    end
 
 endmodule

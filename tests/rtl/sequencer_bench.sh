@@ -8,11 +8,17 @@ mkdir -p "$out"
 cd "$out"
 out=$(pwd)
 
-# KIT CLOCK GATE
-# The clock gate is cut out of the kit's Verilog, because Icarus cannot compile the whole
-# file (edge-sensitive ifnone paths).
-{ echo '`timescale 1ns/10ps'; sed -n '/^module sg13g2_lgcp_1 /,/^endmodule/p' "$kit/sg13g2_stdcell.v"; } > kit_cells.v
-grep -q '^endmodule' kit_cells.v
+# KIT CELLS
+# The cells that the RTL instantiates are cut out of the kit's Verilog, because Icarus
+# cannot compile the whole file (edge-sensitive ifnone paths).
+cells=(sg13g2_lgcp_1 sg13g2_nand2_1 sg13g2_and2_1)
+{
+    echo '`timescale 1ns/10ps'
+    for cell in "${cells[@]}"; do sed -n "/^module $cell /,/^endmodule/p" "$kit/sg13g2_stdcell.v"; done
+} > kit_cells.v
+for cell in "${cells[@]}"; do
+    grep -q "^module $cell " kit_cells.v || { echo "no $cell in $kit/sg13g2_stdcell.v" >&2; exit 1; }
+done
 
 # BUILD
 sources=("$root/rtl/sequencer.sv" kit_cells.v "$kit/sg13g2_udp.v")
