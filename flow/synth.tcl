@@ -6,6 +6,9 @@ set out $::env(SEQUENCER_OUT)
 
 read_liberty -lib $liberty
 read_verilog -sv rtl/sequencer.sv
+
+# The counter keeps its own module, so that its cells can be put on the switched rail.
+setattr -mod -set keep_hierarchy 1 sequencer_counter
 synth -top sequencer -flatten
 dfflibmap -liberty $liberty
 abc -liberty $liberty
