@@ -77,11 +77,46 @@ def test_breakpoints_every_nanosecond_after_the_falling_edge():
     assert max(gap for gap, time in zip(gaps, after) if time < 2e-9) <= 0.25e-9 + 1e-15
 
 
+# MARKS AFTER THE RISING EDGE OF CLK_SRC
+def test_marks_along_and_after_every_rising_edge():
+    points = clock_pwl.marks(periods=2)
+    times = [time for time, _ in points]
+    assert times == sorted(times)
+    assert all(text == "0" for _, text in points)
+    half = clock_pwl.PERIOD / 2
+    for start in (half, clock_pwl.PERIOD + half):
+        after = [time - start for time in times if start <= time < start + 31e-9]
+        assert after[0] == pytest.approx(0, abs=1e-15)
+        assert after[-1] == pytest.approx(30e-9)
+        gaps = [later - earlier for earlier, later in zip(after, after[1:])]
+        assert max(gaps) <= 1e-9 + 1e-15
+        assert max(gap for gap, time in zip(gaps, after) if time < 2e-9) <= 0.25e-9 + 1e-15
+
+
+def test_marks_deck_holds_no_clock():
+    text = clock_pwl.deck(periods=2, breakpoints_only=True)
+    assert "vmarks clk_marks 0 pwl(" in text and "rmarks clk_marks 0 1g" in text
+    assert "clk_src" not in text
+
+
+def test_kit_cell_benches_include_the_marks():
+    cells = (BENCHES / "sequencer_cells.spice").read_text()
+    assert re.search(r"^\.include \.\./build/clock_marks\.spice$", cells, re.MULTILINE)
+
+
 # BAD INPUT
 @pytest.mark.parametrize("periods, period", [(0, 3.90625e-6), (10, 5e-9), (10, float("nan"))])
 def test_impossible_clock_fails(periods, period):
     with pytest.raises(ValueError, match="no clock"):
         clock_pwl.corners(periods=periods, period=period)
+    with pytest.raises(ValueError, match="no clock"):
+        clock_pwl.marks(periods=periods, period=period)
+
+
+def test_bad_period_count_fails_with_a_message(capsys):
+    with pytest.raises(SystemExit):
+        clock_pwl.main(["--marks", "--periods", "0", "/tmp/clock_marks.spice"])
+    assert "no clock with 0 periods" in capsys.readouterr().err
 
 
 def test_missing_output_folder_fails(tmp_path):
