@@ -32,7 +32,7 @@ vrsi rs_bot 0 0
 btk tk 0 v=temper+273.15
 
 .control
-save i(vrsi) v(tk) v(ready)
+save i(vrsi) v(tk) v(ready) v(vdd) v(xdut.rst)
 save v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.s1p) v(xdut.s1n) v(xdut.xota1.tail)
 save @n.xdut.xbias.xmo1.nsg13_lv_nmos[ids] @n.xdut.xbias.xmo2.nsg13_lv_nmos[ids]
 save @n.xdut.xbias.xmo3.nsg13_lv_pmos[ids] @n.xdut.xbias.xmo4.nsg13_lv_pmos[ids]
@@ -105,6 +105,26 @@ echo "well_forward_v = $&well_forward"
 * A run that stopped early gives no final values, so every figure is nan.
 let tlast = time[length(time)-1]
 let short_run = tlast lt t_final
+
+* INTEGRATOR RESET AFTER RELEASE
+* Highest level of the buffered reset from 100 ns after it first falls to the end of the run,
+* so a pulse of rst_int in conversion shows here.
+let half_vdd = v(vdd)[0]/2
+let t_rst_fall = -1
+let rst_after = -1
+meas tran t_rst_fall when v(xdut.rst)=$&half_vdd fall=1
+let rst_from = t_rst_fall + 100n
+if t_rst_fall gt 0
+  if rst_from lt tlast
+    meas tran rst_after max v(xdut.rst) from=$&rst_from to=$&tlast
+  end
+end
+let rst_good = (t_rst_fall gt 0) * (rst_after gt -0.5) * (tlast ge 164.999u)
+if rst_good gt 0
+  echo "rst_after_release_v = $&rst_after"
+else
+  echo "rst_after_release_v = nan"
+end
 
 * FIGURES
 * A final current outside 25% of its design value, or a final common mode more than 50 mV from
