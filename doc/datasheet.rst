@@ -139,7 +139,8 @@ A rising enable turns the bias on at once. After a two-flop synchroniser the seq
 both integrators in reset until clock 8 and asserts ready at clock 32 (125 us). The bias
 currents and the OTAs' output common modes must be settled 20 us after enable. A low enable
 or rst_n clears the sequencer at once, and with enable low the bias is off, every bias gate
-is pulled to its off rail and only the synchroniser's two flip-flops see the clock.
+is pulled to its off rail and only the synchroniser's two flip-flops see the clock. The
+sequencer's counter then sits on a rail of its own, which a header cuts.
 
 Results
 -------
@@ -257,11 +258,11 @@ Runs: "CI" is the CI run of 25 December 2026 on commit e5027b1 (a fresh clone, 8
      - 0.124 V
      - ss_cold (tt 0.047, ff_hot 0.025)
      - schematic, CI
-   * - **powerdown_current**
+   * - powerdown_current
      - ≤ 300 nA
-     - 367.7 nA, missed (logic 281.8 nA, analog 85.9 nA), read 43 us after enable fell
+     - 181.7 nA (logic 95.7 nA, analog 85.9 nA), read 43 us after enable fell
      - ff_hot
-     - schematic, CI
+     - schematic, sim
    * - active_power
      - ≤ 80 uW
      - 49.2 uW (logic 0.07 uW)
@@ -400,11 +401,6 @@ Every open row stands in ``signoff/pending``, and no release is cut while one do
    * - tone_typical, decision_errors_tone
      - 81.3 dB and 0 decision errors at tt, from a plain ngspice run of the tone deck outside CI (no device noise)
      - the tone needs about 2.9 CPU-s a clock (about 100 minutes) against its limit in CI
-   * - powerdown_current
-     - 367.7 nA at ff_hot (logic 281.8 nA, analog 85.9 nA)
-     - most of the current is the kit-cell sequencer's leakage; a counter on a switched rail
-       cut the sequencer to 90.9 nA but stopped every whole-circuit run before the clock's
-       breakpoints were fixed (attempt 3)
    * - sfdr_stretch, sndr_stretch
      - 82.0 dBc and 73.8 dB at ff_hot
      - stretch rows, which gate nothing; the first OTA's flicker noise holds SNDR near 74 dB

@@ -54,7 +54,7 @@ table.
      - breaks a row, or passes it falsely
      - Start-up cut by en, vgb to vdd, counter behind the kit clock gate; the bench enters
        power-down from conversion with the clock running.
-     - powerdown prints ``idd_na``, ``analog_na`` and ``logic_na`` at ff_hot (nan for a run that stopped). CI run of 25 December on e5027b1: 367.7 nA, of which 281.8 nA is the kit-cell sequencer and 85.9 nA analog; the row misses (300 nA) and stands in signoff/pending.
+     - powerdown prints ``idd_na``, ``analog_na`` and ``logic_na`` at ff_hot (nan for a run that stopped). CI run of 25 December on e5027b1: 367.7 nA, of which 281.8 nA is the kit-cell sequencer and 85.9 nA analog. With the counter on a rail cut by a header: 181.7 nA, of which 95.7 nA is the sequencer and 85.9 nA analog (``signoff sim``, 26 December).
    * - R6
      - A short enable drop could be missed, and enable high through power-up left the
        counter uncleared.
@@ -66,7 +66,7 @@ table.
        enable and rst_n low pulses of 0.2 to 2.5 periods at eight clock phases and at several
        points of the wake, and enable high from power-up under rst_n (3,997 checks, 0 failed);
        unknown outputs after rst_n, released with enable low and high (1,600 samples, 0
-       unknown). The planted counter fault fails sequencer_bench (2,281 failed checks).
+       unknown). The planted counter fault fails sequencer_bench (1,837 failed checks).
    * - R7
      - A dead bias reads 0% settling error.
      - risks a false pass

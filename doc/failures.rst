@@ -212,7 +212,7 @@ Loop and whole circuit
   as minus the current of its metering source, which already flows into the logic, so the
   logic current read -276 nA in power-down. Fix: the sign; the power-down figure itself, from
   the supply source, was right.
-- **Power-down current 358 nA at ff_hot (limit 300 nA), still open.** With enable low and the
+- **Power-down current 358 nA at ff_hot (limit 300 nA).** With enable low and the
   clock running, the kit-cell sequencer draws 276 nA at 1.32 V and 85 C, against 83 nA for the
   analog blocks. Cause: leakage of the synthesised kit cells, most of it in the six counter
   flip-flops and their decode. A counter on its own rail, cut by a PMOS header while bias_en
@@ -224,7 +224,11 @@ Loop and whole circuit
   5 ns after enable), and the sequencer alone stopped the same way whenever the clocked
   counter's rail was not held by a source (a header, a 1 Ohm or 1 kOhm resistor, extra rail
   capacitance), at every tolerance, method, cshunt and iteration limit tried. With an ideal
-  source on the rail it ran through.
+  source on the rail it ran through. Fix, once the harness clock had its breakpoints: the
+  counter and its output flip-flops on a rail cut by a PMOS header, with a 2 pF decoupling
+  capacitor, held in reset by the synchronised enable and isolated by always-on gates
+  (``design/sequencer_kit.spice``). The powerdown run at ff_hot then gave 181.7 nA, of which
+  95.7 nA is the sequencer (``signoff sim``, schematic).
 - **Bench harness lost its bit load.** An edit of ``benches/harness.spice`` that moved the
   integration option replaced everything after it, so for some runs the macro's bit output had
   no load and no bench buffer. Those runs (among them the first tests of the power-gated
@@ -381,6 +385,27 @@ Sequencer
 - **Failure times printed a thousand times too large.** ``%t`` prints in the simulation
   precision (ps), not in the module's time unit. Fix: ``$realtime`` printed with ``%.0f``,
   which gives ns.
+- **Decoded reset and ready could glitch.** rst_int and ready were decoded from the counter
+  (count < 8, count == 32), so skew between its flip-flops at the steps from 15 to 16 and
+  from 31 to 32 could pulse rst_int high in conversion. Fix: both are flip-flops of the
+  counter, set on the edges that take the count to 8 and to 32, and each passes one
+  isolation gate whose other input is the synchronised enable. The two inputs of a gate never
+  change in opposite directions, so neither output can glitch.
+- **Switched rail stayed up in power-down.** The first netlist of the counter's rail gave the
+  header's drain and source areas as the width times 0.34 without a unit, 0.34 mm² in place of
+  0.34 um². After enable fell the rail stayed near 1.3 V, fed by 213 nA through the cut
+  header, and the sequencer alone drew 300 nA at ff_hot (own deck). Fix: the junctions of a
+  1 um device. The rail then falls to 26 mV within 10 us and the sequencer alone draws 96 nA.
+- **'Timestep too small' on the falling clock edge with the switched rail.** The first wake
+  run at tt with the counter on its switched rail stopped at 83.98 us, 0.5 ns into a falling
+  edge of clk, naming vcm. The harness clock has its breakpoints along and after the rising
+  edge only, and the counter's flip-flops, now on a rail of their own, also switch on the
+  falling edge. The same deck, run to 90 us, ran through both with a source in place of the
+  header and with the rising edge's breakpoints added to the falling edge. Fix: the benches
+  with the kit-cell sequencer include a breakpoint source at 0 V with those corners
+  (``build/clock_marks.spice``, written by ``benches/clock_pwl.py --marks``), so the clock
+  of the other whole-circuit benches is unchanged. The powerdown run at ff_hot ran through
+  with and without it.
 
 Sequencer flow
 --------------

@@ -52,17 +52,17 @@ except the tone, which CI stops at its time limit.
 | wake_bias | ≤ 2 % | 0.25 % | ss_cold (tt 0.016 %, ff_hot 0.013 %) |
 | wake_common_mode | ≤ 10 mV | 0.11 mV | ss_cold (tt 0.0013 mV, ff_hot 0.0023 mV) |
 | wake_well_junction (own row) | ≤ 0.3 V | 0.124 V | ss_cold (tt 0.047 V, ff_hot 0.025 V) |
-| powerdown_current | ≤ 300 nA | **367.7 nA, missed** (logic 281.8 nA, analog 85.9 nA), read 43 us after enable fell | ff_hot |
+| powerdown_current | ≤ 300 nA | 181.7 nA (logic 95.7 nA, analog 85.9 nA), read 43 us after enable fell (`signoff sim`, 26 December) | ff_hot |
 | active_power | ≤ 80 uW | 49.2 uW (logic 0.07 uW) | tt |
 | sndr | ≥ 70 dB | 73.8 dB (model, CI run) | ff_hot (tt 74.6, ss_cold 75.6) |
 | dynamic_range | ≥ 76 dB | 81.8 dB (model, CI run) | ff_hot (tt 82.8, ss_cold 83.6) |
 | sfdr_stretch, sndr_stretch (stretch) | ≥ 85 dBc, ≥ 76 dB | 82.0 dBc and 73.8 dB, missed (model, CI run) | ff_hot |
 | model_agreement | ≤ 1.5 % | 0.00 % at all nine points, model and transistors both at 0.75, 0.5 and 0.25 (model against schematic) | tt, ss_cold, ff_hot; vin -0.25, 0, 0.25 V |
-| sequencer_bench | 0 | 0 failed of 3,997 checks (RTL in Icarus, CI run) | no corner |
+| sequencer_bench | 0 | 0 failed of 3,997 checks (RTL in Icarus, `make test`, 26 December) | no corner |
 | sequencer_reset | 0 | 0 unknown of 1,600 output samples (the same run) | no corner |
-| flow_violations | 0 | 0 (stock OpenROAD flow, routed; CI run) | slow and fast Liberty |
-| flow_setup | ≥ 0 ns | 9.10 ns (the 10 ns bound on enable and rst_n; clock paths about 3.1 us), same run | slow and fast Liberty, 5 % derate |
-| flow_hold | ≥ 0 ns | 0.119 ns (the synchroniser's two flip-flops, fast corner), same run | slow and fast Liberty, 5 % derate |
+| flow_violations | 0 | 0 (stock OpenROAD flow, routed; `make flow`, 26 December) | slow and fast Liberty |
+| flow_setup | ≥ 0 ns | 9.45 ns (the 10 ns bound on enable and rst_n; clock paths about 3.1 us), same run | slow and fast Liberty, 5 % derate |
+| flow_hold | ≥ 0 ns | 0.117 ns (fast corner), same run | slow and fast Liberty, 5 % derate |
 
 Other figures of the CI run: integrator swings at most 0.37 V (OTA1) and 0.23 V (OTA2)
 differential at vin = ±0.25 V, 0.39 V and 0.26 V in the mismatch samples; first-stage output
@@ -141,7 +141,7 @@ retried every shorter step from the diverged iterate (doc/failures.rst). The har
 is now a piecewise-linear source written by `benches/clock_pwl.py` at build time, which sets a
 breakpoint at both ends of every edge, eight along the falling edge and one every nanosecond
 to 30 ns after it, where the flip-flops, the clock generator and the comparator switch.
-What stays open is the tone within CI's time, the power-down current at ff_hot, the CPU time
+What stays open is the tone within CI's time, the CPU time
 a clock and CI's time, the choice of looser integration settings, and the whole circuit on
 the extracted ota.
 
@@ -216,6 +216,27 @@ The references and vcm come from the bench: vcm = 0.6 V, refp = 0.85 V, refn = 0
 A rising `enable` starts the bias at once, and after a two-flop synchroniser the integrators
 are held in reset until clock 8 and `ready` rises at clock 32.
 
+### The sequencer in kit cells
+
+The wake, power and powerdown benches simulate the sequencer as kit cells. Yosys maps
+`rtl/sequencer.sv` to the kit's Liberty (`flow/synth.tcl`), and `flow/spice_netlist.py`
+writes each power domain as its own subcircuit on its own rail. `design/sequencer_kit.spice`
+adds the header, its drive and the decoupling capacitor. rst_int and ready come from
+flip-flops of the counter, each through one always-on isolation gate, so neither can glitch.
+
+| domain | rail | contents | kit cells |
+|---|---|---|---|
+| always-on | vdd | enable and rst_n gate, two-flop synchroniser, tie cell, clock gate, isolation gates (nand2 for rst_int, and2 for ready), header drive | 8 |
+| counter | vdd_counter | five-bit counter and the rst_int and ready flip-flops (7 flip-flops) | 23 |
+
+The header (PMOS, 1 um by 0.13 um) is cut while bias_en is low, and the rail then falls to a
+few mV. The counter is held in reset by the synchronised enable, which rises two clocks after
+the header turns on, and the isolation gates hold rst_int high and ready low while the
+synchronised enable is low. The netlist writer stops if a counter output reaches any other
+cell. A 2 pF MIM capacitor holds the rail's drop at a count under 0.1 V. The benches with the
+kit-cell sequencer add breakpoints along and after the falling clock edge
+(`build/clock_marks.spice`), where the counter on its rail also switches (doc/failures.rst).
+
 ## Running it
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, Icarus Verilog, Yosys,
@@ -273,8 +294,8 @@ fails at every corner; its dynamic range of 76.4 to 76.9 dB still passes. In the
 counts as a crash; its DC sweeps now run at reltol 1e-3 and the GBW fit reads a low-gain
 amplifier at its -3 dB frequency (doc/failures.rst), and the CI runs since 4ff7c6c caught it.
 
-The counter fault, applied to a copy by hand, made the sequencer bench report 2,281 failed
-checks and 0 unknown outputs (`signoff sim` in the copy).
+The counter fault, applied to a copy by hand, made the sequencer bench report 1,837 failed
+checks and 0 unknown outputs (`signoff sim` in the copy, 26 December).
 
 ## Layout of the repository
 
