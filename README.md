@@ -72,6 +72,13 @@ in-band noise referred to the wells 7.2e-10 to 7.5e-10 V² (an estimate from .no
 devices are silent in transient, against a budget of 1.2e-9 V²); bias and OTA supply current
 40.7 uA at tt.
 
+The sequencer's counter now sits on a switched rail (see Blocks). With it, `signoff sim` runs
+of 26 December gave the powerdown figure above and the same wake figures as the CI run:
+wake_bias 0.016 % at tt and 0.25 % at ss_cold, wake_common_mode 0.0014 and 0.11 mV, and
+well_forward_v 0.047 and 0.124 V. Each run reached its end. The wake bench also prints
+rst_after_release_v, the highest level of the buffered integrator reset (xdut.rst) from
+100 ns after it first falls to the end of the run: 61 uV at tt and 41 uV at ss_cold.
+
 Offsets from `signoff sim` at tt with 8 mismatch samples (the kit's mismatch libraries):
 ota1 input-referred, on the drawn ota extracted, mean -1.2 mV, sigma 2.0 mV, worst -4.9 mV;
 comparator, mean -0.7 mV, sigma 4.2 mV, worst -5.7 mV.
