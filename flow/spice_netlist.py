@@ -60,7 +60,8 @@ def cell_lines(module, ports, modules):
         if kind in DOMAINS:
             pins = list(modules[kind]["ports"])
             nodes = [names[single_bit(cell, instance, pin)] for pin in pins]
-            lines.append(f"x{instance} {' '.join(nodes)} {DOMAINS[kind]} vss {kind}")
+            label = re.sub(r"[^\w]", "_", instance.lstrip("\\"))
+            lines.append(f"x{label} {' '.join(nodes)} {DOMAINS[kind]} vss {kind}")
             continue
         if kind not in ports:
             fail(f"cell {instance} is a {kind}, which is no kit cell")

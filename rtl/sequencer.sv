@@ -50,10 +50,10 @@ module sequencer (
     );
 
     // OUTPUT ISOLATION
-    // Always-on kit gates, instantiated so that synthesis cannot restructure them. The
-    // synchronised enable takes the counter's outputs only while its rail is up, and a
-    // floating input then meets an open series NMOS. Both inputs move the same way at a
-    // clear and never together at a count, so neither output can glitch.
+    // Always-on kit gates, instantiated so that synthesis cannot restructure them. While the
+    // synchronised enable is low they hold rst_int high and ready low, and a floating counter
+    // output only meets an open series NMOS. The two inputs of a gate never change in
+    // opposite directions, so neither output can glitch.
     sg13g2_nand2_1 rst_int_gate (
         .A(sync_enable),
         .B(released),
