@@ -240,7 +240,7 @@ The header (PMOS, 1 um by 0.13 um) is cut while bias_en is low, and the rail the
 few mV. The counter is held in reset by the synchronised enable, which rises two clocks after
 the header turns on, and the isolation gates hold rst_int high and ready low while the
 synchronised enable is low. The netlist writer stops if a counter output reaches any other
-cell. A 2 pF MIM capacitor holds the rail's drop at a count under 0.1 V. The benches with the
+cell. A 2 pF MIM capacitor holds the rail's drop at a count to 76 mV at ss_cold. The benches with the
 kit-cell sequencer add breakpoints along and after the falling clock edge
 (`build/clock_marks.spice`), where the counter on its rail also switches (doc/failures.rst).
 
