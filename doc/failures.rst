@@ -405,7 +405,7 @@ Sequencer
   with the kit-cell sequencer include a breakpoint source at 0 V with those corners
   (``build/clock_marks.spice``, written by ``benches/clock_pwl.py --marks``), so the clock
   of the other whole-circuit benches is unchanged. The powerdown run at ff_hot ran through
-  with and without it, and the wake runs at tt and ss_cold then ran through as well.
+  with and without it, and the wake runs at all three corners then ran through as well.
 
 Sequencer flow
 --------------

@@ -74,10 +74,16 @@ devices are silent in transient, against a budget of 1.2e-9 V²); bias and OTA s
 
 The sequencer's counter now sits on a switched rail (see Blocks). With it, `signoff sim` runs
 of 26 December gave the powerdown figure above and the same wake figures as the CI run:
-wake_bias 0.016 % at tt and 0.25 % at ss_cold, wake_common_mode 0.0014 and 0.11 mV, and
-well_forward_v 0.047 and 0.124 V. Each run reached its end. The wake bench also prints
-rst_after_release_v, the highest level of the buffered integrator reset (xdut.rst) from
-100 ns after it first falls to the end of the run: 61 uV at tt and 41 uV at ss_cold.
+
+| corner | wake_bias | wake_common_mode | well_forward_v | rst_after_release_v |
+|---|---|---|---|---|
+| tt | 0.016 % | 0.0014 mV | 0.047 V | 61 uV |
+| ss_cold | 0.25 % | 0.11 mV | 0.124 V | 41 uV |
+| ff_hot | 0.013 % | 0.0023 mV | 0.025 V | 101 uV |
+
+Each run reached its end. rst_after_release_v is the highest level of the buffered
+integrator reset (xdut.rst) from 100 ns after it first falls to the end of the run, so a
+pulse of rst_int in conversion would show there.
 
 Offsets from `signoff sim` at tt with 8 mismatch samples (the kit's mismatch libraries):
 ota1 input-referred, on the drawn ota extracted, mean -1.2 mV, sigma 2.0 mV, worst -4.9 mV;
