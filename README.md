@@ -73,7 +73,8 @@ devices are silent in transient, against a budget of 1.2e-9 V²); bias and OTA s
 40.7 uA at tt.
 
 The sequencer's counter now sits on a switched rail (see Blocks). With it, `signoff sim` runs
-of 26 December gave the powerdown figure above and the same wake figures as the CI run:
+of 26 December gave the powerdown figure above, 49.3 uW of active power at tt (logic
+0.08 uW) and the same wake figures as the CI run:
 
 | corner | wake_bias | wake_common_mode | well_forward_v | rst_after_release_v |
 |---|---|---|---|---|
