@@ -25,7 +25,11 @@ Loop and whole circuit
   across a clock edge is so long that the master and slave latches of ``sg13g2_dfrbpq_1``
   resolve together and the flop follows its clock. Fix: ``trtol=1`` in the configuration's
   ``[spice]`` options, which the benches with the kit-cell sequencer (wake, power, powerdown)
-  keep. At ``trtol=20`` the power bench stopped at a clock edge after six clocks.
+  keep. At ``trtol=20`` the power bench stopped at a clock edge after six clocks. Since the
+  clock became a piecewise-linear source with breakpoints along its rising edge, the step
+  across the edge is short at any trtol, and every whole-circuit run uses trtol 7 from the
+  harness: the wake at tt raised ready on the 34th edge with the same figures as at trtol 1
+  in two thirds of the time (``signoff sim``, 26 December).
 - **Whole-circuit operating point failed.** In power-down the summing nodes and the OTA
   outputs have no DC path (switches open, OTAs off), and gmin and source stepping both
   failed. Fix: ``benches/rest_state.spice`` starts those nodes at vcm through ``.ic``; the
