@@ -142,8 +142,8 @@ table.
        crossed a clock edge whose end ngspice's pulse source had not made a breakpoint, or
        a latch (the comparator, the SR latch, a kit flip-flop) as it regenerated. The
        harness clock is a piecewise-linear source written by ``benches/clock_pwl.py``, with
-       eight pieces along its falling edge and a breakpoint every nanosecond to 30 ns after
-       it, for 12 % more Newton iterations. Earlier fixes stay: the wells' junction
+       eight pieces along its rising edge and a breakpoint every nanosecond to 22 ns after
+       it (30 ns before the leaner clock generator of V2), for 12 % more Newton iterations. Earlier fixes stay: the wells' junction
        capacitance is a linear capacitor, and a 1e11 Ohm shunt on every node lets mismatch
        sample 5's operating point solve.
      - CI run of 25 December on e5027b1: every whole-circuit run reached its end, all 25 dc
@@ -174,5 +174,57 @@ table.
      - powerdown reads the first ten-clock window whose mean is within 2 % of the ten clocks
        before, and prints analog and logic currents apart.
      - powerdown at ff_hot, CI run of 25 December on e5027b1: 367.7 nA, read 43 us after
-       enable fell, 0.82 % from the ten clocks before (logic 281.8 nA, analog 85.9 nA); the
-       row misses and stands in signoff/pending.
+       enable fell, 0.82 % from the ten clocks before (logic 281.8 nA, analog 85.9 nA), a
+       miss. With the counter on its switched rail (``signoff sim``, 26 December): 183.6 nA,
+       read 43 us after enable fell, 1.5 % from the ten clocks before (T4).
+
+Findings T1 to T6 came from the review of the third landing. T1 and T4 take the third
+table; T2, T3, T5 and T6 concern the model, the drawn ota and the crossings and are still
+open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by, and result
+   * - T1
+     - A 61-clock dc run at tt took 1,824 Newton iterations a clock at the landed settings
+       (reltol 3e-5, breakpoints every nanosecond to 30 ns after the clock's rising edge),
+       half of them in the 30 ns after the edge, and 82 % of the CPU went to the compiled
+       device models of 292 transistors, 62 of them the clock generator and 48 kit-cell
+       transistors, 14 of which served only the bench.
+     - keeps the tone out of CI, CI at 88 minutes
+     - The bench drives clk, enable and rst_n from sources and loads the bit with 25 fF; the
+       macro drives the bias and the clock generator's gate from the sequencer and its reset
+       and tie lines through inverter pairs (18 kit-cell transistors against 48). The clock
+       generator has 52 transistors (V2). One integration set for every whole-circuit run,
+       in the harness: gear, reltol 1e-4, trtol 7, with chgtol 1e-13 where the sequencer is
+       co-simulated. The breakpoints after the rising edge end at 22 ns, because the SR latch
+       settles by 19.8 ns at ss_cold with the new clock generator; the benches with the
+       kit-cell sequencer add the same corners after the falling edge.
+     - Integrator updates of a 61-clock dc run at tt against a reltol 1e-5 run of the same
+       deck, read 5 ns before, 30 ns after and 1.9 us after each rising edge: at most 2.1e-4
+       (OTA2) and 2.3e-5 (OTA1) of the mean update at reltol 1e-4, 2.7e-4 and 4.2e-5 at 3e-4,
+       with the same bits. A 100-clock dc run at tt with every change took 1,175 iterations a
+       clock (``signoff sim``, 26 December). dc at reltol 1e-4 before the new clock
+       generator: 16 runs of 300 clocks (every corner and input, the first seven mismatch
+       samples at +0.25 V) ran to their end with 0 decision errors and at most 0.39 %
+       density error. Wake at the three corners, power and powerdown, with the new sequencer,
+       ran to their end in 2,193 CPU-s together; in the CI run of 25 December they took 15
+       to 24 minutes each.
+   * - T4
+     - rst_int and ready were decoded from the counter, so flip-flop skew at counts 15 to 16
+       and 31 to 32 could pulse rst_int during conversion.
+     - risks the loop state
+     - rst_int and ready come from flip-flops of the counter, each through one always-on
+       isolation gate whose other input is the synchronised enable. The counter and those
+       flip-flops sit on a rail cut by a PMOS header while bias_en is low.
+     - wake prints ``rst_after_release_v``, the highest level of the reset line from 100 ns
+       after its release to the end of the run (project row wake_reset_glitch, at most
+       0.1 V): 62 uV at tt, 42 uV at ss_cold and 102 uV at ff_hot (``signoff sim``, 26
+       December). The sequencer bench: 0 failed of 3,997 checks, 0 unknown outputs; the
+       counter fault gives 1,837 failed checks. powerdown_current 183.6 nA at ff_hot.
