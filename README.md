@@ -152,12 +152,12 @@ What is missing, and why, stands in `signoff/pending`. The 'timestep too small' 
 earlier runs (design review V3) were Newton solves that diverged inside the compiled PSP
 model when one step crossed a clock edge or a latch as it regenerated, after which ngspice
 retried every shorter step from the diverged iterate (doc/failures.rst). The harness clock
-is now a piecewise-linear source written by `benches/clock_pwl.py` at build time, which sets a
-breakpoint at both ends of every edge, eight along the falling edge and one every nanosecond
-to 30 ns after it, where the flip-flops, the clock generator and the comparator switch.
-What stays open is the tone within CI's time, the CPU time
-a clock and CI's time, the choice of looser integration settings, and the whole circuit on
-the extracted ota.
+is a piecewise-linear source written by `benches/clock_pwl.py` at build time. It sets a
+breakpoint at both ends of every edge, eight along the rising edge and one every nanosecond
+to 22 ns after it, where the clock generator, the comparator and the SR latch switch (the
+SR latch settles by 19.8 ns at ss_cold). The benches with the kit-cell sequencer add the
+same corners after the falling edge (`build/clock_marks.spice`). What stays open is the
+CPU time a clock and CI's time, and the whole circuit on the extracted ota.
 
 ### The drawn ota
 
