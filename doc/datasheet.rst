@@ -154,9 +154,9 @@ Sources:
 - extracted: the drawn ota, capacitance-only extraction;
 - RTL and flow: the sequencer in Icarus, and through the stock OpenROAD flow.
 
-Runs: "CI" is the CI run of 25 December 2026 on commit e5027b1 (a fresh clone, 8 cores,
-``signoff run`` of ``signoff/mica_delta.toml`` and ``signoff/ota.toml``); "sim" is a
-``signoff sim`` of the named bench on the same day. Rows in bold miss or are not measured.
+Runs: "CI" is the CI run of 26 December 2026 on commit 7ce7a09 (a fresh clone, 8 cores,
+``signoff run`` of ``signoff/mica_delta.toml`` and ``signoff/ota.toml``, both SIGNOFF PASS);
+"sim" is a ``signoff sim`` of the named bench on the same day. Rows in bold miss.
 
 .. list-table::
    :header-rows: 1
@@ -169,18 +169,17 @@ Runs: "CI" is the CI run of 25 December 2026 on commit e5027b1 (a fresh clone, 8
      - source, run
    * - sndr
      - ≥ 70 dB
-     - 73.8 dB
-     - ff_hot (tt 74.6, ss_cold 75.6)
+     - 73.9 dB
+     - ff_hot (tt 74.8, ss_cold 75.7)
      - model, CI
    * - dynamic_range
      - ≥ 76 dB
-     - 81.8 dB
+     - 81.9 dB
      - ff_hot (tt 82.8, ss_cold 83.6)
      - model, CI
-   * - **tone_typical**
+   * - tone_typical
      - ≥ 70 dB
-     - not measured in CI: the 2,089-clock tone had not finished at its 15-minute limit; it
-       needs about 100 minutes. A plain ngspice run of 25 December, without the limit, of the deck that signoff wrote for the circuit of e5027b1 gave 81.3 dB (no device noise)
+     - 83.7 dB, 0 decision errors in 2,054 (no device noise)
      - tt
      - schematic, CI
    * - ones_density
@@ -205,8 +204,8 @@ Runs: "CI" is the CI run of 25 December 2026 on commit e5027b1 (a fresh clone, 8
      - schematic, CI
    * - well_junction
      - ≤ 0.3 V
-     - 0.129 V
-     - ss_cold (tt 0.072, ff_hot 0.042)
+     - 0.127 V
+     - ss_cold (tt 0.071, ff_hot 0.042)
      - schematic, CI
    * - input_switch
      - ≤ 50 uV
@@ -258,14 +257,19 @@ Runs: "CI" is the CI run of 25 December 2026 on commit e5027b1 (a fresh clone, 8
      - 0.124 V
      - ss_cold (tt 0.047, ff_hot 0.025)
      - schematic, CI
+   * - wake_reset_glitch
+     - ≤ 0.1 V
+     - 0.10 mV on the reset line after its release
+     - ff_hot (tt 0.062 mV, ss_cold 0.042 mV)
+     - schematic, CI
    * - powerdown_current
      - ≤ 300 nA
-     - 181.7 nA (logic 95.7 nA, analog 85.9 nA), read 43 us after enable fell
+     - 183.6 nA (logic 120.4 nA, analog 63.1 nA), read 43 us after enable fell
      - ff_hot
-     - schematic, sim
+     - schematic, CI
    * - active_power
      - ≤ 80 uW
-     - 49.2 uW (logic 0.07 uW)
+     - 49.2 uW (logic 0.09 uW)
      - tt
      - schematic, CI
    * - **sfdr_stretch** (stretch)
@@ -275,7 +279,7 @@ Runs: "CI" is the CI run of 25 December 2026 on commit e5027b1 (a fresh clone, 8
      - model, CI
    * - **sndr_stretch** (stretch)
      - ≥ 76 dB
-     - 73.8 dB, missed
+     - 73.9 dB, missed
      - ff_hot
      - model, CI
    * - sequencer_bench
@@ -295,17 +299,17 @@ Runs: "CI" is the CI run of 25 December 2026 on commit e5027b1 (a fresh clone, 8
      - flow, CI
    * - flow_setup
      - ≥ 0 ns
-     - 9.10 ns
+     - 9.45 ns
      - slow and fast Liberty, 5 % derate
      - flow, CI
    * - flow_hold
      - ≥ 0 ns
-     - 0.119 ns
+     - 0.117 ns
      - slow and fast Liberty, 5 % derate
      - flow, CI
 
-Other figures of the CI run (schematic): integrator swings at most 0.37 V (OTA1) and 0.23 V
-(OTA2) differential at vin = ±0.25 V, bias and OTA supply current 40.7 uA at tt. Untrimmed
+Other figures of the CI run (schematic): integrator swings at most 0.37 V (OTA1) and 0.22 V
+(OTA2) differential at vin = ±0.25 V and 0.38 V and 0.24 V in the tone, bias and OTA supply current 40.7 uA at tt. Untrimmed
 offsets at tt over 8 mismatch samples (sim): ota1 input-referred on the drawn ota extracted,
 sigma 2.0 mV and worst -4.9 mV, comparator sigma 4.2 mV and worst -5.7 mV.
 
@@ -340,8 +344,8 @@ bench, corner and day of its run and the source. The script recomputes SNDR, SFD
 ones density from the bitstreams in the run folder and stops if they differ from the figures
 that the run printed.
 
-The plots come from ``signoff sim`` runs of 25 December 2026 on the circuit of commit e5027b1,
-the circuit of the CI run in the results table.
+The plots come from ``signoff sim`` runs of 26 December 2026 on the circuit of the CI run in
+the results table.
 
 .. figure:: model_spectrum.png
 
@@ -377,10 +381,10 @@ the circuit of the CI run in the results table.
 .. figure:: tone_spectrum_tt.png
 
    The transistors' bitstream spectrum at tt: a -6 dBFS tone at 375 Hz over 2,048 clocks with
-   a Hann window, from a plain ngspice run, without CI's time limit, of the tone deck that
-   ``signoff sim signoff/mica_delta.toml tone --corner tt`` wrote (schematic, 5,437 CPU-s). It
-   printed SNDR 81.3 dB, SFDR 81.3 dBc and 0 decision errors in 2,054. Devices are silent in
-   transient, so the figure holds quantisation and distortion and no circuit noise.
+   a Hann window, from ``make typical`` in a fresh clone (26 December, the circuit of the CI
+   run, schematic). It printed SNDR 83.7 dB, SFDR 83.7 dBc and 0 decision errors in 2,054, as
+   the tone of the CI run did. Devices are silent in transient, so the figure holds
+   quantisation and distortion and no circuit noise.
 
 .. figure:: ota_layout.png
 
@@ -398,16 +402,14 @@ Every open row stands in ``signoff/pending``, and no release is cut while one do
    * - row
      - best figure
      - reason
-   * - tone_typical, decision_errors_tone
-     - 81.3 dB and 0 decision errors at tt, from a plain ngspice run of the tone deck outside CI (no device noise)
-     - the tone needs about 2.9 CPU-s a clock (about 100 minutes) against its limit in CI
    * - sfdr_stretch, sndr_stretch
-     - 82.0 dBc and 73.8 dB at ff_hot
+     - 82.0 dBc and 73.9 dB at ff_hot
      - stretch rows, which gate nothing; the first OTA's flicker noise holds SNDR near 74 dB
        and needs a flicker-cancelling mode
 
 The whole-circuit benches simulate the ota's schematic, not the drawn ota, because the
 extracted ota (165 transistors against 29) made a dc run about three times slower. The drawn
 ota's amplifier rows are judged extracted on their own. The whole-circuit runs take about
-2.9 CPU-s a clock at tt with ten runs on eight cores, against 0.6 allowed, and the CI run
-took 88 minutes on 8 cores against 30 (cpu_per_clock, ci_time).
+1.5 CPU-s a clock at tt on a busy machine, against 0.6 asked, and the CI run took 60 minutes
+and 357 CPU-minutes on 8 cores against 30 minutes and 200 CPU-minutes (cpu_per_clock,
+ci_time).

@@ -30,18 +30,19 @@ The datasheet for designers using the macro is `doc/datasheet.rst`; `make plots`
 The whole-circuit figures come from the schematic: transistors with junction areas, the
 ota's schematic and estimated wire loads elsewhere. The drawn ota's amplifier rows come from
 its extracted layout (capacitance only), judged by `signoff/ota.toml`. Figures are from
-the CI run of 25 December 2026 (`../shared/tools/clean-ci` on commit e5027b1: a fresh clone,
+the CI run of 26 December 2026 (`../shared/tools/clean-ci` on commit 7ce7a09: a fresh clone,
 an empty HOME, 8 cores; "the CI run" below), except where a `signoff sim` is named, and are
-the worst over the points listed. Every whole-circuit run of the CI run reached its end
-except the tone, which CI stops at its time limit.
+the worst over the points listed. Every whole-circuit run of the CI run reached its end, and
+`signoff run` ended SIGNOFF PASS for both configurations.
 
 | row | limit | figure | where |
 |---|---|---|---|
-| tone_typical | ≥ 70 dB | **not measured in CI**: the 2,089-clock tone had not finished at its 15-minute limit; it needs about 100 minutes. A plain ngspice run of 25 December, without the limit, of the deck that signoff wrote for the circuit of e5027b1 gave SNDR 81.3 dB and SFDR 81.3 dBc (-6.0 dBFS at 375 Hz over 2,048 clocks, 0 decision errors in 2,054, no device noise since devices are silent in transient) in 5,437 CPU-s | tt |
+| tone_typical | ≥ 70 dB | 83.7 dB (SFDR 83.7 dBc, -6.0 dBFS at 375 Hz over 2,048 clocks; no device noise, since devices are silent in transient) | tt |
+| decision_errors_tone (own row) | 0 | 0 in 2,054 decisions | tt |
 | ones_density | ≤ 1.5 % | 0.00 % at all nine points | tt, ss_cold, ff_hot; vin -0.25, 0, 0.25 V |
 | ones_density_mismatch | ≤ 1.5 % | at most 0.39 % (one count) in all 16 runs | tt, vin ±0.25 V, 8 samples |
 | decision_errors (own row) | 0 | 0 in each of the 25 dc runs (265 decisions a run) | as ones_density and its samples |
-| well_junction | ≤ 0.3 V | 0.129 V | ss_cold, vin = -0.25 V (tt 0.072 V, ff_hot 0.042 V; samples 0.092 V) |
+| well_junction | ≤ 0.3 V | 0.127 V | ss_cold, vin = 0 (tt 0.071 V, ff_hot 0.042 V; samples 0.061 V) |
 | input_switch | ≤ 50 uV | 7.8 uV | ss_cold (tt 4.5, ff_hot 6.4) |
 | ota1_gain | ≥ 50 dB | 58.9 dB extracted, 58.7 dB schematic | ff_hot (extracted: tt 61.9, ss_cold 63.4) |
 | ota1_phase_margin | ≥ 55 deg | 66.2 deg extracted, 68.6 deg schematic | ff_hot (extracted: tt 70.0, ss_cold 72.9) |
@@ -52,39 +53,33 @@ except the tone, which CI stops at its time limit.
 | wake_bias | ≤ 2 % | 0.25 % | ss_cold (tt 0.016 %, ff_hot 0.013 %) |
 | wake_common_mode | ≤ 10 mV | 0.11 mV | ss_cold (tt 0.0013 mV, ff_hot 0.0023 mV) |
 | wake_well_junction (own row) | ≤ 0.3 V | 0.124 V | ss_cold (tt 0.047 V, ff_hot 0.025 V) |
-| powerdown_current | ≤ 300 nA | 181.7 nA (logic 95.7 nA, analog 85.9 nA), read 43 us after enable fell (`signoff sim`, 26 December) | ff_hot |
-| active_power | ≤ 80 uW | 49.2 uW (logic 0.07 uW) | tt |
-| sndr | ≥ 70 dB | 73.8 dB (model, CI run) | ff_hot (tt 74.6, ss_cold 75.6) |
-| dynamic_range | ≥ 76 dB | 81.8 dB (model, CI run) | ff_hot (tt 82.8, ss_cold 83.6) |
-| sfdr_stretch, sndr_stretch (stretch) | ≥ 85 dBc, ≥ 76 dB | 82.0 dBc and 73.8 dB, missed (model, CI run) | ff_hot |
+| wake_reset_glitch (own row) | ≤ 0.1 V | 0.10 mV | ff_hot (tt 0.062 mV, ss_cold 0.042 mV) |
+| powerdown_current | ≤ 300 nA | 183.6 nA (logic 120.4 nA, analog 63.1 nA), read 43 us after enable fell | ff_hot |
+| active_power | ≤ 80 uW | 49.2 uW (logic 0.09 uW) | tt |
+| sndr | ≥ 70 dB | 73.9 dB (model) | ff_hot (tt 74.8, ss_cold 75.7) |
+| dynamic_range | ≥ 76 dB | 81.9 dB (model) | ff_hot (tt 82.8, ss_cold 83.6) |
+| sfdr_stretch, sndr_stretch (stretch) | ≥ 85 dBc, ≥ 76 dB | 82.0 dBc and 73.9 dB, missed (model) | ff_hot |
 | model_agreement | ≤ 1.5 % | 0.00 % at all nine points, model and transistors both at 0.75, 0.5 and 0.25 (model against schematic) | tt, ss_cold, ff_hot; vin -0.25, 0, 0.25 V |
-| sequencer_bench | 0 | 0 failed of 3,997 checks (RTL in Icarus, `make test`, 26 December) | no corner |
+| sequencer_bench | 0 | 0 failed of 3,997 checks (RTL in Icarus) | no corner |
 | sequencer_reset | 0 | 0 unknown of 1,600 output samples (the same run) | no corner |
-| flow_violations | 0 | 0 (stock OpenROAD flow, routed; `make flow`, 26 December) | slow and fast Liberty |
-| flow_setup | ≥ 0 ns | 9.45 ns (the 10 ns bound on enable and rst_n; clock paths about 3.1 us), same run | slow and fast Liberty, 5 % derate |
-| flow_hold | ≥ 0 ns | 0.117 ns (fast corner), same run | slow and fast Liberty, 5 % derate |
+| flow_violations | 0 | 0 (stock OpenROAD flow, routed) | slow and fast Liberty |
+| flow_setup | ≥ 0 ns | 9.45 ns (the 10 ns bound on enable and rst_n; clock paths about 3.1 us) | slow and fast Liberty, 5 % derate |
+| flow_hold | ≥ 0 ns | 0.117 ns (fast corner) | slow and fast Liberty, 5 % derate |
 
-Other figures of the CI run: integrator swings at most 0.37 V (OTA1) and 0.23 V (OTA2)
-differential at vin = ±0.25 V, 0.39 V and 0.26 V in the mismatch samples; first-stage output
-0.33 V (ff_hot) to 0.41 V (ss_cold) with at least 61 mV of saturation margin in the first
-stage and 15 mV in the second; the pair's rest reverse bias 0.031 to 0.053 V; the pair's
-in-band noise referred to the wells 7.2e-10 to 7.5e-10 V² (an estimate from .noise, as
-devices are silent in transient, against a budget of 1.2e-9 V²); bias and OTA supply current
-40.7 uA at tt.
+logic_na is the current into the sequencer's own supply pin. A `signoff sim` of the same
+sequencer with the earlier harness and macro drivers (bench kit cells, reltol 3e-5, trtol 1)
+gave 181.7 nA, split 95.7 nA logic and 85.9 nA analog; why the split moved while the total
+did not was not examined.
 
-The sequencer's counter now sits on a switched rail (see Blocks). With it, `signoff sim` runs
-of 26 December gave the powerdown figure above, 49.3 uW of active power at tt (logic
-0.08 uW) and the same wake figures as the CI run:
-
-| corner | wake_bias | wake_common_mode | well_forward_v | rst_after_release_v |
-|---|---|---|---|---|
-| tt | 0.016 % | 0.0014 mV | 0.047 V | 61 uV |
-| ss_cold | 0.25 % | 0.11 mV | 0.124 V | 41 uV |
-| ff_hot | 0.013 % | 0.0023 mV | 0.025 V | 101 uV |
-
-Each run reached its end. rst_after_release_v is the highest level of the buffered
-integrator reset (xdut.rst) from 100 ns after it first falls to the end of the run, so a
-pulse of rst_int in conversion would show there.
+Other figures of the CI run: integrator swings at most 0.37 V (OTA1) and 0.22 V (OTA2)
+differential at vin = ±0.25 V, 0.39 V and 0.26 V in the mismatch samples, and 0.38 V and
+0.24 V in the tone; first-stage output 0.33 V (ff_hot) to 0.41 V (ss_cold) with at least
+61 mV of saturation margin in the first stage and 15 mV in the second; the pair's rest
+reverse bias 0.031 to 0.053 V; the pair's in-band noise referred to the wells 7.2e-10 to
+7.5e-10 V² (an estimate from .noise, as devices are silent in transient, against a budget of
+1.2e-9 V²); bias and OTA supply current 40.7 uA at tt. wake_reset_glitch reads the highest
+level of the buffered integrator reset (xdut.rst) from 100 ns after it first falls to the end
+of the wake run, past ready, so a pulse of rst_int in conversion would show there.
 
 Offsets from `signoff sim` at tt with 8 mismatch samples (the kit's mismatch libraries):
 ota1 input-referred, on the drawn ota extracted, mean -1.2 mV, sigma 2.0 mV, worst -4.9 mV;
@@ -127,12 +122,14 @@ simulations; the gain, GBW, noise and offset columns are the fitted parameters):
 
 | corner | SNDR (dB) | SFDR (dBc) | DR (dB) | gain (dB) | GBW (MHz) | in-band noise estimate (V²) | comparator offset (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | 74.6 | 82.3 | 82.8 | 61.8 | 2.34 | 1.05e-9 | -17.0 |
-| ss_cold | 75.6 | 82.7 | 83.6 | 63.3 | 1.72 | 0.85e-9 | -18.9 |
-| ff_hot | 73.8 | 82.0 | 81.8 | 58.7 | 3.24 | 1.34e-9 | -15.2 |
+| tt | 74.8 | 82.3 | 82.8 | 61.8 | 2.34 | 1.05e-9 | -8.6 |
+| ss_cold | 75.7 | 82.7 | 83.6 | 63.3 | 1.72 | 0.85e-9 | -9.8 |
+| ff_hot | 73.9 | 82.0 | 81.9 | 58.7 | 3.24 | 1.34e-9 | -8.0 |
 
 The -6 dBFS tone swings OTA1 to at most 0.34 V and OTA2 to 0.26 to 0.28 V differential,
-as in the ideal loop.
+as in the ideal loop. The worst comparator offsets were -17.0, -18.9 and -15.2 mV in the CI
+run of 25 December; the comparator deck takes its clock from the clock generator, which has
+changed since (design review V2), and the model's figures moved by at most 0.2 dB.
 
 A bench takes about 85 s of wall time and two minutes of CPU on two cores, most of it the
 comparators' mismatch deck. The stretch rows miss: the flicker noise of the first OTA keeps
@@ -183,35 +180,37 @@ likely found another crossing; it has not been examined.
 
 ### Run time
 
-Whole-circuit transients stay far over the plan's budget of 0.3 CPU-s a clock (findings R8
-and V2). In the CI run a 300-clock dc run took 801 to 887 CPU-s (ngspice's rusage), about
-2.9 CPU-s and 1,823 Newton iterations a clock at tt and vin = 0 (870 CPU-s and 546,917
-iterations), with ten runs sharing the eight cores: CI's own eight, and a tone run and, at
-the start, two model runs and a dc run of the settings below, all outside CI. No figure was
-taken on an idle core. The clock's breakpoints cost 12 % more iterations than the plain
-piecewise-linear clock (doc/failures.rst). The runs keep reltol 3e-5. At reltol 1e-4, dc runs
-at tt, ss_cold and ff_hot took 23 to 27 % fewer iterations with 0 decision errors, and the
-wake run at tt and the powerdown run at ff_hot gave the same figures; at 1e-3 the dc run at
-tt took 269,995 iterations and made 6 decision errors (`signoff sim`, 25 December). The
-settings are still to be chosen again (integration_settings in `signoff/pending`).
+Every whole-circuit run uses one integration set, written in `benches/harness.spice`: gear,
+reltol 1e-4 and trtol 7, with chgtol 1e-13 and xtrtol 7 where the sequencer is co-simulated
+(design review T1). A clock costs about 1,180 Newton iterations against 1,824 with the
+settings of 25 December, because of the looser tolerance, the breakpoints that end at 22 ns,
+the leaner clock generator (52 transistors against 62) and 30 fewer kit-cell transistors in
+the bench and around the sequencer. A 100-clock dc run at tt and vin = 0 (`signoff sim`, 26
+December, with seven to eleven other runs on the eight cores) took 118,034 iterations and
+149 s of ngspice's analysis time, 162 CPU-s for the whole command: about 1.5 CPU-s a clock,
+against 0.6 asked and the plan's 0.3 (cpu_per_clock in `signoff/pending`). No figure was
+taken on an idle core. ngspice's analysis time is the run's wall-clock time, so on a busy
+machine it overstates the CPU time.
 
-| bench | runs | time a run in the CI run |
+| bench | runs | in the CI run |
 |---|---|---|
-| dc (300 clocks) | 9 corner and input points, 16 mismatch samples | 801 to 887 CPU-s (20,966 CPU-s in all) |
-| agreement (the dc deck, then the model) | 9 corner and input points | 7,894 CPU-s of ngspice in all |
-| tone (2,089 clocks) | tt | ended at its 15-minute limit |
-| wake, power, powerdown (42 to 78 clocks, kit-cell sequencer) | one a corner | wake 15 to 17 minutes, power 24, powerdown 17 |
+| dc (300 clocks) | 9 corner and input points, 16 mismatch samples | 346,045 to 362,978 iterations and 427 to 497 s a run (11,561 s in all) |
+| agreement (the dc deck, then the model) | 9 corner and input points | 4,543 s of ngspice in all |
+| tone (2,089 clocks) | tt | 2,459,417 iterations, 3,332 s |
+| wake, power, powerdown (42 to 78 clocks, kit-cell sequencer) | one a corner | 2,193 CPU-s for the five runs together in a `signoff sim` before the CI run |
 | model | every corner | about two minutes |
 | switch, startup, ota1, ota2, sequencer, flow | every corner or none | about a minute each |
 
-The whole of `.ci/run` took 5,277 s (88 minutes) on 8 cores and exited 0: `signoff/ota.toml`
-ended SIGNOFF PASS, and `signoff/mica_delta.toml` SIGNOFF OPEN with 24 of its 27 spec items
-passed, every failed item on its pending list, and all three of its planted faults caught.
-Its spec check took 5,061 s; the last run to end was the power run at tt, which started about
-an hour into it. The whole-circuit runs took about 590 CPU-minutes, 481 of them in the dc and
-agreement runs. The runs before the clock was fixed took 72 to 74 minutes, because several
-runs stopped early. CI's aims are 30 minutes and 200 CPU-minutes (ci_time and cpu_per_clock
-in `signoff/pending`).
+The whole of `.ci/run` took 3,574 s (60 minutes) on 8 cores and 21,410 CPU-s (357
+CPU-minutes, user and system time of the command and everything it started) and exited 0.
+`signoff/mica_delta.toml` and `signoff/ota.toml` both ended SIGNOFF PASS, with all 28 spec
+items of the first and all planted faults caught. The spec check took 3,373 s, and the tone,
+which the locked rows start first, ended last. A `make typical` in another fresh clone and
+up to six dc runs at a lower priority shared the machine during the CI run. The CI run of 25
+December took 88 minutes and about 590 CPU-minutes in the whole-circuit runs alone, with the
+tone cut at 15 minutes. CI's aims are 30 minutes and 200 CPU-minutes, and a 2-core machine
+needs the latter to finish inside CI's 120 minutes (ci_time and cpu_per_clock in
+`signoff/pending`).
 
 ## Blocks
 
@@ -268,16 +267,16 @@ make test       # builds the sequencer and the drawn ota, runs the Icarus testbe
 make flow       # the sequencer through the stock OpenROAD flow, routed, timed slow and fast with a 5 % derate (about a minute)
 ```
 
-The tone does not finish within its 15-minute limit in CI (tone_typical in `signoff/pending`), and
-`make typical` ends with an error at that limit. The committed `doc/tone_spectrum_tt.png` comes
-from a plain ngspice run, without a limit, of the tone deck that `signoff sim` wrote (25
-December, circuit of e5027b1, schematic, 90 CPU-minutes), read by `benches/bitstream_post.py`
-and drawn by `model/plot_spectrum.py`: SNDR 81.3 dB with no device noise.
+`make typical` runs the 2,089-clock tone to its end and draws its bitstream spectrum into
+`doc/tone_spectrum_tt.png`. In a fresh clone with an empty HOME (26 December, the circuit of
+the CI run, schematic) it took 55 minutes of wall time and 48 CPU-minutes on a busy machine,
+and printed SNDR 83.7 dB and SFDR 83.7 dBc with no device noise, the figures of the CI run.
 
 ![tone spectrum at tt](doc/tone_spectrum_tt.png)
 
-`make all` builds what the benches include, among them the sequencer's netlists and the
-whole-circuit clock (`build/clock_pwl.spice`), so run it once before a `signoff sim` of a
+`make all` builds what the benches include, among them the sequencer's netlists, the
+whole-circuit clock (`build/clock_pwl.spice`) and the breakpoint source of the kit-cell
+benches (`build/clock_marks.spice`), so run it once before a `signoff sim` of a
 whole-circuit bench.
 
 The sequencer bench is `tests/rtl/sequencer_bench.sh`, which `make test-rtl` runs as well.
@@ -290,7 +289,7 @@ regenerates the gm/ID and delay tables in `sizing/tables/`.
 
 Each fault is a patch applied to a copy by `signoff run`, and its first lines say that it is a
 deliberate test bug. In the CI run every fault was caught: three of three in
-`signoff/mica_delta.toml` (168 s) and one of one in `signoff/ota.toml`.
+`signoff/mica_delta.toml` (153 s) and one of one in `signoff/ota.toml`.
 
 | fault | configuration | must fail |
 |---|---|---|
