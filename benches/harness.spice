@@ -36,11 +36,11 @@ xdut vdd 0 inp inn vcm refp refn clk enable rst_n bit_out ready mica_delta
 cbit bit_out 0 25f
 
 * INTEGRATION
-* One set for every whole-circuit run. Gear, because trapezoidal steps stalled at clock edges
-* with the kit-cell sequencer. reltol 1e-4 in place of the configuration's 3e-5 takes a quarter
-* of the Newton iterations off a clock, and moves the integrators' updates by under 3e-4 of a
-* step against a 1e-5 run. trtol 7 holds the kit flip-flops now that the clock's breakpoints
-* keep the step short across its rising edge; at trtol 1 the wake run took half as long again.
+* Gear, because trapezoidal steps stalled at clock edges with the kit-cell sequencer. reltol
+* 1e-4 in place of the configuration's 3e-5 takes a quarter of the Newton iterations off a
+* clock; the co-simulated runs loosen it further (sequencer_cosim.spice). trtol 7 holds the
+* kit flip-flops now that the clock's breakpoints keep the step short across its rising edge;
+* at trtol 1 the wake run took half as long again.
 .option method=gear reltol=1e-4 trtol=7
 
 * OPERATING POINT

@@ -11,8 +11,11 @@ aout [dbias_en drst_int dclk_en dready] [bias_en rst_int clk_en ready] seq_out
 
 * STEP CONTROL OF THE LONG RUNS
 * ngspice lowers trtol to 1 in a circuit with XSPICE devices unless xtrtol is set. chgtol
-* 1e-12 let the integrators leak (doc/failures.rst).
-.option chgtol=1e-13
+* 1e-12 let the integrators leak (doc/failures.rst). reltol 3e-4 in place of the harness's
+* 1e-4 takes a fifth of the Newton iterations off a clock and moves the integrators' updates
+* by under 2e-4 of a step against a 1e-5 run. The kit-cell benches keep 1e-4, because at 3e-4
+* their runs stopped at the enable edge.
+.option reltol=3e-4 chgtol=1e-13
 .control
 set xtrtol=7
 .endc
