@@ -201,16 +201,20 @@ open.
      - The bench drives clk, enable and rst_n from sources and loads the bit with 25 fF; the
        macro drives the bias and the clock generator's gate from the sequencer and its reset
        and tie lines through inverter pairs (18 kit-cell transistors against 48). The clock
-       generator has 52 transistors (V2). One integration set for every whole-circuit run,
-       in the harness: gear, reltol 1e-4, trtol 7, with chgtol 1e-13 where the sequencer is
-       co-simulated. The breakpoints after the rising edge end at 22 ns, because the SR latch
-       settles by 19.8 ns at ss_cold with the new clock generator; the benches with the
-       kit-cell sequencer add the same corners after the falling edge.
-     - Integrator updates of a 61-clock dc run at tt against a reltol 1e-5 run of the same
-       deck, read 5 ns before, 30 ns after and 1.9 us after each rising edge: at most 2.1e-4
-       (OTA2) and 2.3e-5 (OTA1) of the mean update at reltol 1e-4, 2.7e-4 and 4.2e-5 at 3e-4,
-       with the same bits. A 100-clock dc run at tt with every change took 1,175 iterations a
-       clock (``signoff sim``, 26 December). dc at reltol 1e-4 before the new clock
+       generator has 52 transistors (V2). Integration in the harness: gear, reltol 1e-4,
+       trtol 7. The co-simulated runs (dc, tone, agreement) take reltol 3e-4 and chgtol
+       1e-13 on top; the kit-cell benches (wake, power, powerdown) keep 1e-4, because at 3e-4
+       they stopped at the enable edge (doc/failures.rst). The breakpoints after the rising
+       edge end at 22 ns, because the SR latch settles by 19.8 ns at ss_cold with the new
+       clock generator; the benches with the kit-cell sequencer add the same corners after
+       the falling edge.
+     - Integrator updates of a 100-clock dc run at tt with every change, against a reltol
+       1e-5 run of the same deck (2,027 iterations a clock), read 5 ns before and 1.9 us after
+       each rising edge, where both integrators hold: at most 1.7e-4 (OTA2) and 2.1e-6 (OTA1)
+       of the mean update at reltol 3e-4 (932 iterations a clock), 1.4e-4 and 2.1e-6 at 1e-4
+       (1,174 iterations a clock), with the same bits. Read 30 ns after the edge, while OTA1
+       still settles onto the second integrator's sampling capacitor, OTA1 differs by 5.3e-4
+       at 3e-4 and 5.6e-4 at 1e-4. dc at reltol 1e-4 before the new clock
        generator: 16 runs of 300 clocks (every corner and input, the first seven mismatch
        samples at +0.25 V) ran to their end with 0 decision errors and at most 0.39 %
        density error. Wake at the three corners, power and powerdown, with the new sequencer,

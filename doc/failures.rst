@@ -238,6 +238,14 @@ Loop and whole circuit
   no load and no bench buffer. Those runs (among them the first tests of the power-gated
   counter and of a 1 pS shunt on every node) were discarded. Fix: the bit load restored;
   every figure in the README comes from runs made after it.
+- **Kit-cell benches stopped at the enable edge at reltol 3e-4.** With the harness at reltol
+  3e-4 the power run stopped at 2.0056 us, the powerdown run at ff_hot at 150.001 us and the
+  wake run at ss_cold at 5.0137 us, each with 'timestep too small' within 14 ns of an edge of
+  enable, where the counter's header turns on or off and the bias starts or stops. The same
+  reltol carried every co-simulated dc run tried (ss_cold at three inputs, tt at -0.25 V with
+  its mismatch samples), where enable enters the co-simulated sequencer. Fix: reltol 3e-4 only
+  in ``benches/sequencer_cosim.spice``; the kit-cell benches keep the harness's 1e-4, at which
+  all five ran through (``signoff sim``, 26 December).
 - **d_cosim cannot run twice in one ngspice run.** A second ``tran`` in the same deck
   found the Icarus run already finished and the sequencer ports at zero. Fix: one transient a
   deck; the CPU profile compares two decks of different length.
