@@ -154,7 +154,7 @@ Sources:
 - extracted: the drawn ota, capacitance-only extraction;
 - RTL and flow: the sequencer in Icarus, and through the stock OpenROAD flow.
 
-Runs: "CI" is the CI run of 26 December 2026 on commit 7ce7a09 (a fresh clone, 8 cores,
+Runs: "CI" is the CI run of 26 December 2026 on commit 3e369a7 (a fresh clone, 8 cores,
 ``signoff run`` of ``signoff/mica_delta.toml`` and ``signoff/ota.toml``, both SIGNOFF PASS);
 "sim" is a ``signoff sim`` of the named bench on the same day. Rows in bold miss.
 
@@ -179,7 +179,7 @@ Runs: "CI" is the CI run of 26 December 2026 on commit 7ce7a09 (a fresh clone, 8
      - model, CI
    * - tone_typical
      - ≥ 70 dB
-     - 83.7 dB, 0 decision errors in 2,054 (no device noise)
+     - 88.1 dB, 0 decision errors in 2,054 (no device noise)
      - tt
      - schematic, CI
    * - ones_density
@@ -204,8 +204,8 @@ Runs: "CI" is the CI run of 26 December 2026 on commit 7ce7a09 (a fresh clone, 8
      - schematic, CI
    * - well_junction
      - ≤ 0.3 V
-     - 0.127 V
-     - ss_cold (tt 0.071, ff_hot 0.042)
+     - 0.124 V
+     - ss_cold (tt 0.060, ff_hot 0.043)
      - schematic, CI
    * - input_switch
      - ≤ 50 uV
@@ -410,6 +410,5 @@ Every open row stands in ``signoff/pending``, and no release is cut while one do
 The whole-circuit benches simulate the ota's schematic, not the drawn ota, because the
 extracted ota (165 transistors against 29) made a dc run about three times slower. The drawn
 ota's amplifier rows are judged extracted on their own. The whole-circuit runs take about
-1.5 CPU-s a clock at tt on a busy machine, against 0.6 asked, and the CI run took 60 minutes
-and 357 CPU-minutes on 8 cores against 30 minutes and 200 CPU-minutes (cpu_per_clock,
-ci_time).
+1.0 CPU-s a clock at tt, against 0.6 asked, and the CI run took 46 minutes and 306
+CPU-minutes on 8 cores against 30 minutes and 200 CPU-minutes (cpu_per_clock, ci_time).

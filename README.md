@@ -30,19 +30,19 @@ The datasheet for designers using the macro is `doc/datasheet.rst`; `make plots`
 The whole-circuit figures come from the schematic: transistors with junction areas, the
 ota's schematic and estimated wire loads elsewhere. The drawn ota's amplifier rows come from
 its extracted layout (capacitance only), judged by `signoff/ota.toml`. Figures are from
-the CI run of 26 December 2026 (`../shared/tools/clean-ci` on commit 7ce7a09: a fresh clone,
+the CI run of 26 December 2026 (`../shared/tools/clean-ci` on commit 3e369a7: a fresh clone,
 an empty HOME, 8 cores; "the CI run" below), except where a `signoff sim` is named, and are
 the worst over the points listed. Every whole-circuit run of the CI run reached its end, and
 `signoff run` ended SIGNOFF PASS for both configurations.
 
 | row | limit | figure | where |
 |---|---|---|---|
-| tone_typical | ≥ 70 dB | 83.7 dB (SFDR 83.7 dBc, -6.0 dBFS at 375 Hz over 2,048 clocks; no device noise, since devices are silent in transient) | tt |
+| tone_typical | ≥ 70 dB | 88.1 dB (SFDR 88.1 dBc, -6.0 dBFS at 375 Hz over 2,048 clocks; no device noise, since devices are silent in transient) | tt |
 | decision_errors_tone (own row) | 0 | 0 in 2,054 decisions | tt |
 | ones_density | ≤ 1.5 % | 0.00 % at all nine points | tt, ss_cold, ff_hot; vin -0.25, 0, 0.25 V |
 | ones_density_mismatch | ≤ 1.5 % | at most 0.39 % (one count) in all 16 runs | tt, vin ±0.25 V, 8 samples |
 | decision_errors (own row) | 0 | 0 in each of the 25 dc runs (265 decisions a run) | as ones_density and its samples |
-| well_junction | ≤ 0.3 V | 0.127 V | ss_cold, vin = 0 (tt 0.071 V, ff_hot 0.042 V; samples 0.061 V) |
+| well_junction | ≤ 0.3 V | 0.124 V | ss_cold, vin = 0 (tt 0.060 V, ff_hot 0.043 V; samples 0.062 V) |
 | input_switch | ≤ 50 uV | 7.8 uV | ss_cold (tt 4.5, ff_hot 6.4) |
 | ota1_gain | ≥ 50 dB | 58.9 dB extracted, 58.7 dB schematic | ff_hot (extracted: tt 61.9, ss_cold 63.4) |
 | ota1_phase_margin | ≥ 55 deg | 66.2 deg extracted, 68.6 deg schematic | ff_hot (extracted: tt 70.0, ss_cold 72.9) |
@@ -66,13 +66,20 @@ the worst over the points listed. Every whole-circuit run of the CI run reached 
 | flow_setup | ≥ 0 ns | 9.45 ns (the 10 ns bound on enable and rst_n; clock paths about 3.1 us) | slow and fast Liberty, 5 % derate |
 | flow_hold | ≥ 0 ns | 0.117 ns (fast corner) | slow and fast Liberty, 5 % derate |
 
+Over 2,048 clocks the tone's SNDR is set by quantisation noise, and that depends on the
+exact bit sequence: the ideal loop (`model/loop.py`) gives 82.2 to 88.6 dB for the same tone
+when its first integrator starts 0 to 10 mV off, 86.7 dB from zero. The transistors gave 81.3
+dB at reltol 3e-5 (25 December), 83.7 dB at 1e-4 and 88.1 dB at 3e-4 (the CI runs of 26
+December on 7ce7a09 and 3e369a7), within that spread; the integrator updates of those
+tolerances agree to 2e-4 of a step (design review T1).
+
 logic_na is the current into the sequencer's own supply pin. A `signoff sim` of the same
 sequencer with the earlier harness and macro drivers (bench kit cells, reltol 3e-5, trtol 1)
 gave 181.7 nA, split 95.7 nA logic and 85.9 nA analog; why the split moved while the total
 did not was not examined.
 
 Other figures of the CI run: integrator swings at most 0.37 V (OTA1) and 0.22 V (OTA2)
-differential at vin = ±0.25 V, 0.39 V and 0.26 V in the mismatch samples, and 0.38 V and
+differential at vin = ±0.25 V, 0.39 V and 0.27 V in the mismatch samples, and 0.38 V and
 0.24 V in the tone; first-stage output 0.33 V (ff_hot) to 0.41 V (ss_cold) with at least
 61 mV of saturation margin in the first stage and 15 mV in the second; the pair's rest
 reverse bias 0.031 to 0.053 V; the pair's in-band noise referred to the wells 7.2e-10 to
@@ -180,37 +187,38 @@ likely found another crossing; it has not been examined.
 
 ### Run time
 
-Every whole-circuit run uses one integration set, written in `benches/harness.spice`: gear,
-reltol 1e-4 and trtol 7, with chgtol 1e-13 and xtrtol 7 where the sequencer is co-simulated
-(design review T1). A clock costs about 1,180 Newton iterations against 1,824 with the
-settings of 25 December, because of the looser tolerance, the breakpoints that end at 22 ns,
-the leaner clock generator (52 transistors against 62) and 30 fewer kit-cell transistors in
-the bench and around the sequencer. A 100-clock dc run at tt and vin = 0 (`signoff sim`, 26
-December, with seven to eleven other runs on the eight cores) took 118,034 iterations and
-149 s of ngspice's analysis time, 162 CPU-s for the whole command: about 1.5 CPU-s a clock,
-against 0.6 asked and the plan's 0.3 (cpu_per_clock in `signoff/pending`). No figure was
-taken on an idle core. ngspice's analysis time is the run's wall-clock time, so on a busy
-machine it overstates the CPU time.
+The whole-circuit runs share one integration setting in `benches/harness.spice` (gear,
+reltol 1e-4, trtol 7), and the co-simulated runs (dc, tone, agreement) loosen reltol to 3e-4
+with chgtol 1e-13 and xtrtol 7 in `benches/sequencer_cosim.spice` (design review T1). A
+co-simulated clock costs about 940 Newton iterations against 1,824 with the settings of 25
+December, because of the looser tolerance, the breakpoints that end at 22 ns, the leaner
+clock generator (52 transistors against 62) and 30 fewer kit-cell transistors in the bench
+and around the sequencer. A 100-clock dc run at tt and vin = 0 (`signoff sim`, 26 December,
+with three other runs on the eight cores) took 93,684 iterations and 104 s of ngspice's
+analysis time, 120 CPU-s for the whole command: about 1.0 CPU-s a clock, against 0.6 asked
+and the plan's 0.3 (cpu_per_clock in `signoff/pending`). ngspice's analysis time is the run's
+wall-clock time, so on a busy machine it overstates the CPU time.
 
 | bench | runs | in the CI run |
 |---|---|---|
-| dc (300 clocks) | 9 corner and input points, 16 mismatch samples | 346,045 to 362,978 iterations and 427 to 497 s a run (11,561 s in all) |
-| agreement (the dc deck, then the model) | 9 corner and input points | 4,543 s of ngspice in all |
-| tone (2,089 clocks) | tt | 2,459,417 iterations, 3,332 s |
-| wake, power, powerdown (42 to 78 clocks, kit-cell sequencer) | one a corner | 2,193 CPU-s for the five runs together in a `signoff sim` before the CI run |
+| dc (300 clocks) | 9 corner and input points, 16 mismatch samples | 274,460 to 302,628 iterations and 320 to 373 s a run (8,689 s in all) |
+| agreement (the dc deck, then the model) | 9 corner and input points | 3,397 s of ngspice in all |
+| tone (2,089 clocks) | tt | 1,972,163 iterations, 2,547 s |
+| wake, power, powerdown (42 to 78 clocks, kit-cell sequencer, reltol 1e-4) | one a corner | 2,193 CPU-s for the five runs together in a `signoff sim` before the CI run |
 | model | every corner | about two minutes |
 | switch, startup, ota1, ota2, sequencer, flow | every corner or none | about a minute each |
 
-The whole of `.ci/run` took 3,574 s (60 minutes) on 8 cores and 21,410 CPU-s (357
+The whole of `.ci/run` took 2,779 s (46 minutes) on 8 cores and 18,360 CPU-s (306
 CPU-minutes, user and system time of the command and everything it started) and exited 0.
 `signoff/mica_delta.toml` and `signoff/ota.toml` both ended SIGNOFF PASS, with all 28 spec
-items of the first and all planted faults caught. The spec check took 3,373 s, and the tone,
-which the locked rows start first, ended last. A `make typical` in another fresh clone and
-up to six dc runs at a lower priority shared the machine during the CI run. The CI run of 25
-December took 88 minutes and about 590 CPU-minutes in the whole-circuit runs alone, with the
-tone cut at 15 minutes. CI's aims are 30 minutes and 200 CPU-minutes, and a 2-core machine
-needs the latter to finish inside CI's 120 minutes (ci_time and cpu_per_clock in
-`signoff/pending`).
+items of the first and all planted faults caught. The spec check took 2,591 s, and the tone,
+which the locked rows start first, ended last. Up to seven dc runs of our own shared the machine
+during its first 40 minutes, at the lowest priority after the first seven. The CI run on 7ce7a09, with every
+whole-circuit run at reltol 1e-4, took 60 minutes and 357 CPU-minutes and ended SIGNOFF PASS
+as well; the CI run of 25 December took 88 minutes and about 590 CPU-minutes in the
+whole-circuit runs alone, with the tone cut at 15 minutes. CI's aims are 30 minutes and 200
+CPU-minutes, and a 2-core machine needs the latter to finish inside CI's 120 minutes (ci_time
+and cpu_per_clock in `signoff/pending`).
 
 ## Blocks
 
