@@ -78,11 +78,12 @@ table.
      - CI CPU: 34 or more 288-clock transistor runs at about 1.2 CPU-s a clock.
      - breaks the CI limit
      - Runs counted; whole-circuit transient held at 0.3 CPU-s a clock.
-     - Measured from the run folders of the CI run of 25 December on e5027b1. Not met:
-       a 300-clock dc run takes 801 to 887 CPU-s with ten runs sharing eight cores (about
-       2.9 s a clock at tt); the 2,089-clock tone would need about 100 minutes and is limited
-       to 15; the whole of CI took 88 minutes. Listed
-       in signoff/pending (cpu_per_clock, ci_time), with the CI run's time in the README.
+     - Measured from the run folders of the CI run of 26 December on 3e369a7. Not met: a
+       300-clock dc run takes 320 to 373 s of ngspice with eight runs sharing eight cores
+       (about 1.0 CPU-s a clock at tt on a quieter machine); the 2,089-clock tone runs to its
+       end in 2,547 s; the whole of CI took 46 minutes and 306 CPU-minutes. Listed in
+       signoff/pending (cpu_per_clock, ci_time), with the CI run's time in the README
+       (findings V2 and T1).
    * - W1
      - After a long sleep the outputs drift to vdd while the wells stay near vcm; on
        enable Ci1 pulls the wells down and the pair's source is forward-biased.
@@ -130,8 +131,8 @@ table.
        dc run at tt, vin = 0.25 V (``signoff sim``, schematic) took 497,610 Newton iterations
        against 546,831 and 662 s against 731 s of ngspice time, with 0 decision errors. At
        ss_cold (-0.25 V) and ff_hot (0 V) it made 0 decision errors with a density error of
-       0 %. A clock still costs about 2.2 CPU-s at reltol 3e-5 against 0.6 (cpu_per_clock in
-       signoff/pending).
+       0 %. Those runs kept reltol 3e-5; the settings of T1 bring a clock to about 1.0 CPU-s,
+       against 0.6 (cpu_per_clock in signoff/pending).
    * - V3
      - Mismatch samples 4 and 5, the tone and powerdown stop with 'timestep too small' at
        clock edges.
@@ -219,7 +220,13 @@ open.
        samples at +0.25 V) ran to their end with 0 decision errors and at most 0.39 %
        density error. Wake at the three corners, power and powerdown, with the new sequencer,
        ran to their end in 2,193 CPU-s together; in the CI run of 25 December they took 15
-       to 24 minutes each.
+       to 24 minutes each. CI run of 26 December on 3e369a7 (clean clone, 8 cores): every
+       whole-circuit run reached its end, the 25 dc runs with 0 decision errors and at most
+       0.39 % density error in 274,460 to 302,628 iterations each, the tone with 0 decision
+       errors in 2,054 and SNDR 88.1 dB, the agreement at 0.00 % at nine points; all 28 spec
+       items passed and the run took 46 minutes and 306 CPU-minutes. A 100-clock dc run at tt
+       then took about 1.0 CPU-s a clock, against 0.6 asked (cpu_per_clock and ci_time stay in
+       signoff/pending).
    * - T4
      - rst_int and ready were decoded from the counter, so flip-flop skew at counts 15 to 16
        and 31 to 32 could pulse rst_int during conversion.
