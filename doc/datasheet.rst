@@ -351,24 +351,24 @@ the results table.
 
    Output spectrum of the model at ff_hot, its worst corner: a -6 dBFS tone at 191.4 Hz over
    65536 samples with a Hann window. From ``signoff sim signoff/mica_delta.toml model --corner
-   ff_hot`` (model), which printed SNDR 73.8 dB, SFDR 82.0 dBc and an in-band noise estimate of
+   ff_hot`` (model), which printed SNDR 73.9 dB, SFDR 82.0 dBc and an in-band noise estimate of
    1.34e-9 V².
 
 .. figure:: model_sweep.png
 
    SNDR against input amplitude, from the same run (model): 12 amplitudes from -100 to -3 dBFS,
    16384 samples each. The dashed line is the noise-limited fit, which gives a dynamic range of
-   81.8 dB. Note that the sweep's shorter records read 75.8 dB at -6 dBFS, against 73.8 dB
+   81.9 dB. Note that the sweep's shorter records read 75.3 dB at -6 dBFS, against 73.9 dB
    for the 65536-sample tone.
 
 .. figure:: ones_density.png
 
    Ones density minus its ideal value (1 + Vin / 0.5 V) / 2 over 256 clocks. The lines are the
    model at eleven DC inputs with the parameters of the ff_hot run above and of a tt run
-   (``signoff sim ... model --corner tt``, SNDR 74.6 dB), at most 0.47 % from ideal. The
+   (``signoff sim ... model --corner tt``, SNDR 74.8 dB), at most 0.39 % from ideal. The
    square is the transistors at tt and vin = +0.25 V (``signoff sim signoff/mica_delta.toml dc
    --corner tt --samples 0 --at vin=0.25``, schematic): 0.00 %, 0 decision errors in 265 and a
-   well forward voltage of 0.072 V. One count is 0.39 %. The model_agreement row comes from
+   well forward voltage of 0.060 V. One count is 0.39 %. The model_agreement row comes from
    the agreement bench, not from this plot.
 
 .. figure:: wake.png
