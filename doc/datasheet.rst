@@ -381,9 +381,9 @@ the results table.
 .. figure:: tone_spectrum_tt.png
 
    The transistors' bitstream spectrum at tt: a -6 dBFS tone at 375 Hz over 2,048 clocks with
-   a Hann window, from ``make typical`` in a fresh clone (26 December, the circuit of the CI
-   run, schematic). It printed SNDR 83.7 dB, SFDR 83.7 dBc and 0 decision errors in 2,054, as
-   the tone of the CI run did. Devices are silent in transient, so the figure holds
+   a Hann window, from ``make typical`` in a fresh clone (26 December, the circuit and settings
+   of the CI run, schematic). It printed SNDR 88.1 dB, SFDR 88.1 dBc and 0 decision errors in
+   2,054, as the tone of the CI run did. Devices are silent in transient, so the figure holds
    quantisation and distortion and no circuit noise.
 
 .. figure:: ota_layout.png

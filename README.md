@@ -276,9 +276,10 @@ make flow       # the sequencer through the stock OpenROAD flow, routed, timed s
 ```
 
 `make typical` runs the 2,089-clock tone to its end and draws its bitstream spectrum into
-`doc/tone_spectrum_tt.png`. In a fresh clone with an empty HOME (26 December, the circuit of
-the CI run, schematic) it took 55 minutes of wall time and 48 CPU-minutes on a busy machine,
-and printed SNDR 83.7 dB and SFDR 83.7 dBc with no device noise, the figures of the CI run.
+`doc/tone_spectrum_tt.png`. In a fresh clone of dd676ac with an empty HOME (26
+December, the circuit and settings of the CI run, schematic) it took 40 minutes and 39
+CPU-minutes, with up to three other runs on the machine for its first quarter hour, and printed SNDR 88.1 dB and SFDR
+88.1 dBc with no device noise, the figures of the CI run.
 
 ![tone spectrum at tt](doc/tone_spectrum_tt.png)
 
