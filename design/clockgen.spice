@@ -73,7 +73,7 @@ xo2nb p2n p2nb vdd vss clockgen_inv wn=0.3u wp=0.7u  ; as xe1
 * which charges the MIM capacitor at a nearly constant current when the output
 * rises. When the output falls the node only discharges to about a threshold.
 * This is harmless, because the other input of the NAND it drives is then low.
-* The lead nodes start from p1eb and p2eb, while p1e and p2e still switch, and the
+* The ramp nodes start from p1eb and p2eb, while p1e and p2e still switch, and the
 * release nodes start from p1b and p2b, the last outputs of a phase.
 xdr1 p1eb vss ramp1 vdd sg13_lv_pmos w=0.15u l=1u ad=0.051p as=0.051p pd=0.98u ps=0.98u  ; long, for a slow ramp on a small capacitor
 xdr2 p2eb vss ramp2 vdd sg13_lv_pmos w=0.15u l=1u ad=0.051p as=0.051p pd=0.98u ps=0.98u  ; as xdr1

@@ -120,7 +120,7 @@ table.
        and MIM-loaded delay nodes switch one after another.
      - breaks the CI time
      - The gate that starts a phase drives p1eb or p2eb itself. Each delay node is a MIM
-       capacitor charged through one weak PMOS from an output: the lead nodes from p1eb and
+       capacitor charged through one weak PMOS from an output: the ramp nodes from p1eb and
        p2eb, the release nodes from p1b and p2b, the last outputs of a phase. 52 transistors
        against 62.
      - clockgen bench (``signoff sim``, 26 December): the last output settles 15.2 ns after
