@@ -56,7 +56,8 @@ Pins
      - the bitstream; decided at the start of phase 1 and held by the SR latch through phase 2
    * - ready
      - digital out
-     - asserted at clock 32 after enable, low whenever enable or rst_n is low
+     - asserted on the 34th rising clock edge after enable (clock 32 after the two-flop
+       synchroniser), low whenever enable or rst_n is low
 
 The clock, vcm and the references come from outside the macro. The whole-circuit figures
 below were taken with the input driven through 1 kOhm per side, each reference through
@@ -136,11 +137,12 @@ Wake-up and power-down
 ----------------------
 
 A rising enable turns the bias on at once. After a two-flop synchroniser the sequencer holds
-both integrators in reset until clock 8 and asserts ready at clock 32 (125 us). The bias
-currents and the OTAs' output common modes must be settled 20 us after enable. A low enable
-or rst_n clears the sequencer at once, and with enable low the bias is off, every bias gate
-is pulled to its off rail and only the synchroniser's two flip-flops see the clock. The
-sequencer's counter then sits on a rail of its own, which a header cuts.
+both integrators in reset until clock 8 and asserts ready at clock 32, which are the 10th
+and 34th rising clock edges after enable. The bias currents and the OTAs' output common
+modes must be settled 20 us after enable. A low enable or rst_n clears the sequencer at
+once, and with enable low the bias is off, every bias gate is pulled to its off rail and
+only the synchroniser's two flip-flops see the clock. The sequencer's counter then sits on
+a rail of its own, which a header cuts.
 
 Results
 -------
@@ -376,7 +378,8 @@ the results table.
    Wake-up at tt from a long sleep, with the OTA outputs drifted to vdd (``signoff sim
    signoff/mica_delta.toml wake --corner tt --samples 0``, schematic). Enable rises at 5 us and
    the branch currents are read at 25 us: 0.016 % from their final values, with the outputs'
-   common mode 0.0013 mV from its final value. ready rises 32 clocks after enable.
+   common mode 0.0013 mV from its final value. ready rises on the 34th rising clock edge
+   after enable.
 
 .. figure:: tone_spectrum_tt.png
 

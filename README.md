@@ -235,7 +235,8 @@ and cpu_per_clock in `signoff/pending`).
 The references and vcm come from the bench: vcm = 0.6 V, refp = 0.85 V, refn = 0.35 V.
 `enable` may change at any time. A low `enable` or `rst_n` clears the sequencer at once.
 A rising `enable` starts the bias at once, and after a two-flop synchroniser the integrators
-are held in reset until clock 8 and `ready` rises at clock 32.
+are held in reset until clock 8 and `ready` rises at clock 32 (the 10th and 34th rising edges
+after enable).
 
 ### The sequencer in kit cells
 
