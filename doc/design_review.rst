@@ -240,8 +240,8 @@ open.
        December). The sequencer bench: 0 failed of 3,997 checks, 0 unknown outputs; the
        counter fault gives 1,837 failed checks. powerdown_current 183.6 nA at ff_hot.
    * - D1
-     - The datasheet put ready at clock 32 (125 us); counting follows the two-flop
-       synchroniser, so ready rises on the 34th edge.
+     - Datasheet put ready at clock 32 (125 us); counts follow the synchroniser,
+       so ready rises on the 34th edge.
      - misleads users
      - Datasheet gives the 10th and 34th rising edges.
-     - The sequencer bench checks both: 0 of 3,997 failed.
+     - Sequencer bench (26 December, Icarus) checks both: 0 of 3,997 failed.
